@@ -1,0 +1,114 @@
+"""Measurements shared by the command benches: crossing search, loop phase margin, worst-of picks."""
+
+import cmath
+import math
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def find_crossing(function, start, step, increasing, tolerance, max_evaluations):
+    """Input at which a monotonic, possibly saturating function crosses zero.
+
+    The search steps away from START (doubling) until the sign changes, then
+    narrows the bracket by Illinois false position.
+    """
+    if step <= 0 or tolerance <= 0 or max_evaluations < 2:
+        raise ValueError("step, tolerance and max_evaluations must be positive")
+    slope = 1.0 if increasing else -1.0
+    history = []
+
+    def evaluate(x):
+        if len(history) >= max_evaluations:
+            raise MeasureError(f"no crossing within {max_evaluations} evaluations: {history}")
+        y = float(function(x))
+        if math.isnan(y):
+            raise MeasureError(f"function gave NaN at {x}")
+        history.append((x, y))
+        return y
+
+    # BRACKET
+    low_x, low_y = start, evaluate(start)
+    if low_y == 0.0:
+        return start, history
+    direction = -slope if low_y > 0 else slope
+    distance = step
+    while True:
+        high_x = start + direction * distance
+        high_y = evaluate(high_x)
+        if high_y == 0.0:
+            return high_x, history
+        if (high_y > 0) != (low_y > 0):
+            break
+        low_x, low_y = high_x, high_y
+        distance *= 2.0
+
+    # ILLINOIS FALSE POSITION
+    a_x, a_y, b_x, b_y = low_x, low_y, high_x, high_y
+    side = 0
+    while abs(b_x - a_x) > tolerance:
+        x = b_x - b_y * (b_x - a_x) / (b_y - a_y)
+        y = evaluate(x)
+        if y == 0.0:
+            return x, history
+        if (y > 0) == (b_y > 0):
+            b_x, b_y = x, y
+            if side == -1:
+                a_y *= 0.5
+            side = -1
+        else:
+            a_x, a_y = x, y
+            if side == 1:
+                b_y *= 0.5
+            side = 1
+        if abs(y) < 1e-12:
+            break
+    root = b_x - b_y * (b_x - a_x) / (b_y - a_y)
+    return root, history
+
+
+def loop_from_closed(h):
+    """Loop gain T of a unity-feedback loop from its closed-loop response H = T / (1 + T)."""
+    if h == 1:
+        raise MeasureError("closed-loop gain of exactly one gives no loop gain")
+    return h / (1 - h)
+
+
+def phase_margin(frequencies, closed_loop):
+    """Unity-gain frequency and phase margin of T = H / (1 - H), from a swept H."""
+    if len(frequencies) != len(closed_loop) or len(frequencies) < 2:
+        raise MeasureError("need matching frequency and response lists of two points or more")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must rise")
+    loop = [loop_from_closed(complex(h)) for h in closed_loop]
+    magnitudes = [abs(t) for t in loop]
+    phases = [math.degrees(cmath.phase(t)) for t in loop]
+    # a positive-feedback loop starts near 180 degrees, taken as -180 so its margin is not positive
+    if phases[0] > 90:
+        phases[0] -= 360
+    for k in range(1, len(phases)):
+        while phases[k] - phases[k - 1] > 180:
+            phases[k] -= 360
+        while phases[k] - phases[k - 1] < -180:
+            phases[k] += 360
+    if magnitudes[0] <= 1:
+        raise MeasureError(f"loop gain {magnitudes[0]:.3g} is below one at the lowest frequency")
+    for k in range(1, len(loop)):
+        if magnitudes[k] <= 1 < magnitudes[k - 1]:
+            span = math.log(magnitudes[k - 1]) - math.log(magnitudes[k])
+            share = math.log(magnitudes[k - 1]) / span
+            log_f = math.log(frequencies[k - 1]) + share * (math.log(frequencies[k]) - math.log(frequencies[k - 1]))
+            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+            return math.exp(log_f), 180.0 + phase
+    raise MeasureError("loop gain never falls to one in the swept range")
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(v) for v in values]
+    if not values:
+        raise MeasureError("no values to pick from")
+    if any(math.isnan(v) for v in values):
+        raise MeasureError("a value is NaN")
+    return max(values, key=abs)

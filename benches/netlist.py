@@ -1,0 +1,84 @@
+"""The analog top's own instance list, wired into bench nodes, and the read timing of one bit."""
+
+import os
+import re
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "spice", "puf16.sp")
+
+# first reset, compensation and comparison counts of puf_seq, in clock cycles
+PERIOD = {1: 1e-6, 0: 1 / 32768}
+FIRST_BIT = {1: (16, 24, 8), 0: (2, 4, 2)}
+LATER_BIT = {1: (1, 12, 8), 0: (1, 4, 2)}
+BENCH_NODES = {"VDD": "vdd", "VSS": "0", "IBIAS": "ibias", "EN": "en", "RNG": "rng", "SPLIT": "split",
+               "YRST": "yrst", "COMP": "comp", "STROBE": "strobe", "BIT": "bit"}
+
+
+def top_instances(path=TOP):
+    """Ports and instance lines of the puf16 subcircuit."""
+    with open(path) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt\s+puf16\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"{path}: no puf16 subcircuit")
+    ports = match.group(1).split()
+    instances = [line.split() for line in match.group(2).splitlines()
+                 if line.strip() and not line.lstrip().startswith("*")]
+    if not instances or any(not words[0].upper().startswith("X") for words in instances):
+        raise ValueError(f"{path}: puf16 holds something other than instances")
+    return ports, instances
+
+
+def bench_netlist(replace=None, path=TOP):
+    """puf16's instances in their own order, ports renamed to bench nodes.
+
+    REPLACE maps an instance name to a function that returns its new node list.
+    """
+    ports, instances = top_instances(path)
+    rename = {port: BENCH_NODES.get(port, port.lower()) for port in ports}
+    replace = dict(replace or {})
+    lines = []
+    for words in instances:
+        name, nodes, cell = words[0], words[1:-1], words[-1]
+        nodes = [rename.get(node, node) for node in nodes]
+        if name in replace:
+            nodes = replace.pop(name)(nodes)
+        lines.append(" ".join([name] + nodes + [cell]))
+    if replace:
+        raise ValueError(f"no instance named {sorted(replace)} in {path}")
+    return "\n".join(lines) + "\n"
+
+
+def control_source(name, node, level, edges, rise=2e-9, resistance="1k"):
+    """A logic control from the bench: PWL with real edges through a source resistance.
+
+    EDGES lists (time, high) pairs in order; the line starts low.
+    """
+    points = ["0 0"]
+    state = 0
+    for time, high in edges:
+        if high == state:
+            continue
+        start, end = (0, level) if high else (level, 0)
+        points.append(f"{time:.9g} {start}")
+        points.append(f"{time + rise:.9g} {end}")
+        state = high
+    return (f"V{name} {name}_src 0 pwl({' '.join(points)})\n"
+            f"R{name} {name}_src {node} {resistance}\n")
+
+
+def first_bit_times(fast, start):
+    """Edge times of the first bit from EN rising at START."""
+    period = PERIOD[fast]
+    reset, compensation, comparison = FIRST_BIT[fast]
+    comp_end = start + (reset + compensation + 0.5) * period
+    select = start + (reset + compensation + 1) * period
+    return {
+        "en": start,
+        "yrst_end": start + reset * period,
+        "comp_end": comp_end,
+        "select": select,
+        "strobe": select + (comparison - 0.5) * period,
+        "capture": select + comparison * period,
+        "period": period,
+    }

@@ -1,0 +1,67 @@
+"""An ngspice session driven through its pipe mode, so a search loads the models once."""
+
+import os
+import re
+import subprocess
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAILURES = ("error", "timestep too small", "singular matrix", "failed", "aborted")
+MARK = "@@ngpipe-done"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Session:
+    def __init__(self, deck, folder, log_name="ngspice.log"):
+        if not os.path.exists(deck):
+            raise FileNotFoundError(deck)
+        self.log = open(os.path.join(folder, log_name), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set num_threads=1")
+
+    def command(self, text):
+        """Run control lines and return what ngspice printed; any error line raises."""
+        self.process.stdin.write(text + f"\necho {MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == MARK:
+                break
+            lines.append(line)
+        else:
+            raise SimulationError(f"ngspice stopped during: {text}\n{''.join(lines[-20:])}")
+        output = "".join(lines)
+        for line in lines:
+            body = line.split("->", 1)[-1] if line.lstrip().startswith("ngspice") else line
+            if any(word in body.lower() for word in FAILURES) and not body.lstrip().startswith("echo"):
+                raise SimulationError(f"ngspice reported a failure during: {text}\n{line.strip()}")
+        return output
+
+    def values(self, text, names):
+        """Run control lines and read each NAME printed as 'NAME = number'."""
+        output = self.command(text)
+        found = {}
+        for name in names:
+            matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", output, re.M | re.I)
+            if not matches:
+                raise SimulationError(f"{name} was not printed by: {text}\n{output[-1500:]}")
+            found[name] = float(matches[-1])
+        return found
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

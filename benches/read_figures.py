@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+"""Figures of a puf16 read bench from its ngspice ``wrdata`` table.
+
+Table format: ngspice ``wrdata`` with ``set wr_singlescale`` and ``set wr_vecnames``, so one header line of
+names, then whitespace-separated numbers, one row per time point; columns are found by name (case-insensitive,
+``v(x)`` or ``x``): time, v(start), v(done), v(en), v(sel0)..v(sel15), v(bit), isupply (the current drawn by
+the macro from VDD plus IBIAS, in A, positive when drawn: e.g. ``let isupply = -(i(vdd) + i(vibias))`` for two
+voltage sources, since ngspice counts a source's current into its + node), and optionally v(clk).
+
+A read starts at the first rising CLK edge while START is high (without a clk column: START's rising edge) and
+ends at DONE's rising edge; a START rising during a read is ignored, as the sequencer does. Bit k is captured at
+SEL[k]'s falling edge, where v(bit) is sampled. Edges are the vdd/2 crossings (0.4/0.6 vdd hysteresis), linearly
+interpolated between rows.
+
+Printed, one ``name = number`` a line: t_read_us (first read), t_bit_us (largest of START-to-KEY[0] and the
+bit periods between consecutive SEL falling edges, over all reads), i_avg_ua (mean of isupply over the first
+read), read_errors, reads, and key1, key2, ... (hex, for information).
+
+read_errors counts: a DONE that is missing (the read ended with EN falling instead) or later than
+--t-read-max-us; a bit whose v(bit) at its capture edge is not within 10 % of a rail; EN high (above vdd/2) from
+DONE + --tol-ns to the next read or the end of the table; a later read whose key differs from the first; and,
+as a bit that cannot be read, a bit with no capture edge, with more than one in a read, or captured before
+the bit below it.
+
+Exit status 2 with a message on stderr, and no figures, for: a missing or unreadable file, no header, a missing
+column, a garbled line (wrong field count, a non-number, time running backwards), no START, a START pulse that
+no rising CLK edge samples, a read that never finishes (no DONE rise and no EN fall after its start), or a
+--reads count that does not match.
+
+Usage: read_figures.py TABLE --vdd 1.8 (--t-read-max-us 417 | --range fast|lp) [--reads 2] [--tol-ns 100]
+TABLE defaults to $SIGNOFF_DIR/read.txt and --vdd to $SIGNOFF_VDD when those are set.
+"""
+
+import argparse
+import bisect
+import math
+import os
+import sys
+
+NBITS = 16
+# Nominal read times from the architecture and puf_seq's default counts:
+# fast 49 + 15 * 22 = 379 cycles at 1 MHz, LP 9 + 15 * 8 = 129 cycles at 32.768 kHz.
+NOMINAL_READ_US = {"fast": 379.0, "lp": 129 / 32768.0 * 1e6}
+LATE_FACTOR = 1.1
+
+
+class TableError(Exception):
+    """A problem with the input that makes every figure meaningless."""
+
+
+def norm(name):
+    n = name.strip().lower().replace(" ", "")
+    if n.startswith("v(") and n.endswith(")"):
+        n = n[2:-1]
+    return n
+
+
+REQUIRED = ["time", "start", "done", "en"] + ["sel%d" % k for k in range(NBITS)] + ["bit", "isupply"]
+OPTIONAL = ["clk"]
+
+
+def read_table(path):
+    """Return {column: list of floats} for the required and optional columns."""
+    if not os.path.isfile(path):
+        raise TableError("no table file %s" % path)
+    try:
+        fh = open(path)
+    except OSError as exc:
+        raise TableError("cannot read %s: %s" % (path, exc))
+    with fh:
+        lines = fh.read().splitlines()
+    header = None
+    rows = []
+    for lineno, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if header is None:
+            try:
+                float(fields[0])
+            except ValueError:
+                header = [norm(f) for f in fields]
+                index = {}
+                for i, n in enumerate(header):
+                    index.setdefault(n, i)
+                missing = [c for c in REQUIRED if c not in index]
+                if missing:
+                    raise TableError("%s: missing column(s) %s (header: %s)"
+                                     % (path, ", ".join(missing), " ".join(fields)))
+                continue
+            raise TableError("%s:%d: no header line of names before the numbers "
+                             "(write the table with set wr_vecnames and set wr_singlescale)"
+                             % (path, lineno))
+        if len(fields) != len(header):
+            raise TableError("%s:%d: garbled line: %d fields, header has %d"
+                             % (path, lineno, len(fields), len(header)))
+        try:
+            vals = [float(f) for f in fields]
+        except ValueError:
+            raise TableError("%s:%d: garbled line: not a number in %r" % (path, lineno, line.strip()))
+        if not all(math.isfinite(v) for v in vals):
+            raise TableError("%s:%d: garbled line: non-finite value" % (path, lineno))
+        if rows and vals[index["time"]] < rows[-1][index["time"]]:
+            raise TableError("%s:%d: garbled line: time runs backwards" % (path, lineno))
+        rows.append(vals)
+    if header is None:
+        raise TableError("%s: empty table" % path)
+    if len(rows) < 2:
+        raise TableError("%s: fewer than two rows of data" % path)
+    cols = {}
+    for c in REQUIRED + OPTIONAL:
+        if c in index:
+            i = index[c]
+            cols[c] = [r[i] for r in rows]
+    return cols
+
+
+class Wave:
+    """A piecewise-linear waveform over the table's time points."""
+
+    def __init__(self, t, v):
+        self.t = t
+        self.v = v
+
+    def at(self, x):
+        t, v = self.t, self.v
+        if x <= t[0]:
+            return v[0]
+        if x >= t[-1]:
+            return v[-1]
+        i = bisect.bisect_right(t, x)
+        t0, t1 = t[i - 1], t[i]
+        if t1 == t0:
+            return v[i]
+        return v[i - 1] + (v[i] - v[i - 1]) * (x - t0) / (t1 - t0)
+
+    def edges(self, vdd, rising):
+        """Interpolated vdd/2 crossings in one direction, with 0.4/0.6 vdd hysteresis."""
+        t, v = self.t, self.v
+        mid, lo, hi = 0.5 * vdd, 0.4 * vdd, 0.6 * vdd
+        out = []
+        state = v[0] >= mid
+        last_cross = None
+        for i in range(1, len(t)):
+            a, b = v[i - 1], v[i]
+            if (a < mid) != (b < mid):
+                tc = t[i - 1] if b == a else t[i - 1] + (mid - a) * (t[i] - t[i - 1]) / (b - a)
+                last_cross = tc
+            if not state and b >= hi:
+                state = True
+                if rising and last_cross is not None:
+                    out.append(last_cross)
+            elif state and b <= lo:
+                state = False
+                if not rising and last_cross is not None:
+                    out.append(last_cross)
+        return out
+
+    def max_between(self, a, b):
+        if b <= a:
+            return None
+        i0 = bisect.bisect_right(self.t, a)
+        i1 = bisect.bisect_left(self.t, b)
+        vals = [self.at(a), self.at(b)] + self.v[i0:i1]
+        return max(vals)
+
+    def mean_between(self, a, b):
+        if b <= a:
+            raise TableError("empty averaging window")
+        i0 = bisect.bisect_right(self.t, a)
+        i1 = bisect.bisect_left(self.t, b)
+        pts = [(a, self.at(a))] + list(zip(self.t[i0:i1], self.v[i0:i1])) + [(b, self.at(b))]
+        area = 0.0
+        for (ta, va), (tb, vb) in zip(pts, pts[1:]):
+            area += 0.5 * (va + vb) * (tb - ta)
+        return area / (b - a)
+
+
+def first_after(times, x, upto=None):
+    i = bisect.bisect_right(times, x)
+    if i < len(times) and (upto is None or times[i] <= upto):
+        return times[i]
+    return None
+
+
+def analyse(cols, vdd, t_read_max, tol, n_reads=None):
+    """Return (figures dict, keys list, error notes list)."""
+    t = cols["time"]
+    w = {c: Wave(t, cols[c]) for c in cols if c != "time"}
+    t_end_table = t[-1]
+
+    start_r = w["start"].edges(vdd, True)
+    start_f = w["start"].edges(vdd, False)
+    done_r = w["done"].edges(vdd, True)
+    en_f = w["en"].edges(vdd, False)
+    clk_r = w["clk"].edges(vdd, True) if "clk" in w else None
+    sel_f = [w["sel%d" % k].edges(vdd, False) for k in range(NBITS)]
+
+    if not start_r:
+        raise TableError("no START pulse in the table")
+
+    reads = []
+    busy_until = -math.inf
+    for ts in start_r:
+        if ts <= busy_until:
+            continue  # START during a read is ignored
+        if clk_r is not None:
+            tf = first_after(start_f, ts)
+            t0 = first_after(clk_r, ts, tf if tf is not None else t_end_table)
+            if t0 is None:
+                raise TableError("START pulse at %.6g s is not sampled by any rising CLK edge" % ts)
+        else:
+            t0 = ts
+        td = first_after(done_r, t0)
+        missing_done = False
+        if td is None:
+            te = first_after(en_f, t0)
+            if te is None:
+                raise TableError("read %d (started %.6g s) never finishes: no DONE rising edge "
+                                 "and EN does not fall" % (len(reads) + 1, t0))
+            missing_done = True
+            t_end = te
+        else:
+            t_end = td
+        reads.append({"t0": t0, "t_end": t_end, "missing_done": missing_done})
+        busy_until = t_end
+
+    if n_reads is not None and len(reads) != n_reads:
+        raise TableError("expected %d reads, found %d" % (n_reads, len(reads)))
+
+    errors = []
+    t_bit = 0.0
+    keys = []
+    for r, rd in enumerate(reads):
+        t0, t_end = rd["t0"], rd["t_end"]
+        name = "read %d" % (r + 1)
+        if rd["missing_done"]:
+            errors.append("%s: DONE missing (EN fell at %.6g s)" % (name, t_end))
+        elif t_end - t0 > t_read_max:
+            errors.append("%s: DONE late, %.6g us > %.6g us" % (name, (t_end - t0) * 1e6, t_read_max * 1e6))
+        # EN after DONE, up to the next read's start or the table's end
+        if not rd["missing_done"]:
+            nxt = reads[r + 1]["t0"] if r + 1 < len(reads) else t_end_table
+            m = w["en"].max_between(t_end + tol, nxt)
+            if m is not None and m > 0.5 * vdd:
+                errors.append("%s: EN high after DONE (%.3g V)" % (name, m))
+        key = 0
+        prev = t0
+        for k in range(NBITS):
+            caps = [x for x in sel_f[k] if t0 < x <= t_end + tol]
+            if len(caps) != 1:
+                errors.append("%s: bit %d has %d capture edges" % (name, k, len(caps)))
+                if not caps:
+                    prev = None
+                    continue
+            tc = caps[0]
+            if prev is not None:
+                if tc <= prev:
+                    errors.append("%s: bit %d captured before bit %d" % (name, k, k - 1))
+                else:
+                    t_bit = max(t_bit, tc - prev)
+            prev = tc
+            vb = w["bit"].at(tc)
+            if vb >= 0.9 * vdd:
+                b = 1
+            elif vb <= 0.1 * vdd:
+                b = 0
+            else:
+                b = 1 if vb > 0.5 * vdd else 0
+                errors.append("%s: bit %d BIT at %.3g V at capture, not within 10%% of a rail"
+                              % (name, k, vb))
+            key |= b << k
+        keys.append(key)
+        if r > 0 and key != keys[0]:
+            errors.append("%s: key 0x%04X differs from read 1 key 0x%04X" % (name, key, keys[0]))
+
+    first = reads[0]
+    figs = {
+        "t_read_us": (first["t_end"] - first["t0"]) * 1e6,
+        "t_bit_us": t_bit * 1e6,
+        "i_avg_ua": w["isupply"].mean_between(first["t0"], first["t_end"]) * 1e6,
+        "read_errors": len(errors),
+        "reads": len(reads),
+    }
+    return figs, keys, errors
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    dflt_table = os.path.join(os.environ["SIGNOFF_DIR"], "read.txt") if os.environ.get("SIGNOFF_DIR") else None
+    ap.add_argument("table", nargs="?", default=dflt_table, help="wrdata table (default $SIGNOFF_DIR/read.txt)")
+    ap.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD)")
+    ap.add_argument("--t-read-max-us", type=float, default=None,
+                    help="DONE later than this after the read's start is an error")
+    ap.add_argument("--range", choices=sorted(NOMINAL_READ_US), default=None,
+                    help="sets --t-read-max-us to %.1f x the nominal read of that range" % LATE_FACTOR)
+    ap.add_argument("--reads", type=int, default=None, help="number of reads the table must hold")
+    ap.add_argument("--tol-ns", type=float, default=100.0,
+                    help="settling allowed after DONE before EN must be low, and for the last capture")
+    args = ap.parse_args(argv)
+
+    def fail(msg):
+        print("read_figures: error: %s" % msg, file=sys.stderr)
+        return 2
+
+    if args.table is None:
+        return fail("no table given (and SIGNOFF_DIR is not set)")
+    vdd = args.vdd
+    if vdd is None and os.environ.get("SIGNOFF_VDD"):
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            return fail("SIGNOFF_VDD=%r is not a number" % os.environ["SIGNOFF_VDD"])
+    if vdd is None or not vdd > 0:
+        return fail("give --vdd (a positive supply in V)")
+    if args.t_read_max_us is not None:
+        t_max = args.t_read_max_us * 1e-6
+    elif args.range is not None:
+        t_max = LATE_FACTOR * NOMINAL_READ_US[args.range] * 1e-6
+    else:
+        return fail("give --t-read-max-us or --range")
+    try:
+        cols = read_table(args.table)
+        figs, keys, errors = analyse(cols, vdd, t_max, args.tol_ns * 1e-9, args.reads)
+    except TableError as exc:
+        return fail(str(exc))
+    for e in errors:
+        print("read_figures: read error: %s" % e, file=sys.stderr)
+    for name in ("t_read_us", "t_bit_us", "i_avg_ua"):
+        print("%s = %.6g" % (name, figs[name]))
+    print("read_errors = %d" % figs["read_errors"])
+    print("reads = %d" % figs["reads"])
+    for i, k in enumerate(keys, 1):
+        print("key%d = 0x%04X" % (i, k))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

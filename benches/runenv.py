@@ -1,0 +1,53 @@
+"""Where a command bench finds its corner, models and cells: signoff's variables, or a local corner."""
+
+import argparse
+import glob
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "design"))
+import kit  # noqa: E402
+
+
+class Run:
+    def __init__(self, folder, header, netlist, corner, vdd, temp, seed, fast):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.corner, self.vdd, self.temp, self.seed, self.fast = corner, vdd, temp, seed, fast
+
+    def preamble(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def from_environment(description):
+    """The run that signoff describes, or with --corner the same for a designer's own run."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", choices=sorted(kit.CORNERS), help="local run without signoff")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--fast", type=int, choices=[0, 1], default=1)
+    parser.add_argument("--folder", default=os.path.join(ROOT, "build", "local"))
+    args = parser.parse_args()
+    if args.corner is None:
+        try:
+            env = os.environ
+            run = Run(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_CORNER"],
+                      float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), int(env.get("SIGNOFF_SEED", "0")),
+                      int(env["SIGNOFF_FAST_RANGE"]))
+        except KeyError as missing:
+            parser.error(f"signoff variable {missing} is not set; give --corner for a local run")
+        for path in (run.header, run.netlist):
+            if not os.path.exists(path):
+                raise FileNotFoundError(path)
+        return run
+    folder = os.path.join(args.folder, f"{args.corner}_fast{args.fast}_seed{args.seed}")
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(kit.corner_header(args.corner, mismatch=True, seed=args.seed))
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for cell in sorted(glob.glob(os.path.join(ROOT, "spice", "puf_*.sp"))):
+            handle.write(f".include {cell}\n")
+    spec = kit.CORNERS[args.corner]
+    return Run(folder, header, netlist, args.corner, spec["vdd"], spec["temp"], args.seed, args.fast)

@@ -1,0 +1,111 @@
+.subckt puf_core VDD VSS TAIL X1 X2 VY VOFF VREF VBS VBP VBPC VBNC VBN SPLIT YRST COMP RNG
+
+* CONTROL INVERTERS
+XIRNGP RNGB RNG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XIRNGN RNGB RNG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XISPLITP SPLITB SPLIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XISPLITN SPLITB SPLIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XIYRSTP YRSTB YRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XIYRSTN YRSTB YRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XICOMPP COMPB COMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XICOMPN COMPB COMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+* splitter range units are on only while both SPLIT and RNG are high
+XNSRP1 SPLITRB SPLIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XNSRP2 SPLITRB RNG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XNSRN1 SPLITRB SPLIT NSRM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XNSRN2 NSRM RNG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* RANGE GATE SWITCHES
+* each switched gate line follows its bias in fast range and is clamped off in LP
+XTVBPSN VBPS RNG VBP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XTVBPSP VBPS RNGB VBP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XCVBPS VBPS RNG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp to VDD in LP
+XTVBPCSN VBPCS RNG VBPC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XTVBPCSP VBPCS RNGB VBPC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XCVBPCS VBPCS RNG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp to VDD in LP
+XTVBNCSN VBNCS RNG VBNC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XTVBNCSP VBNCS RNGB VBNC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XCVBNCS VBNCS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp to VSS in LP
+XTMIRSN MIRS RNG MIR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XTMIRSP MIRS RNGB MIR VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XCMIRS MIRS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp to VSS in LP
+XTVBNSN VBNS RNG VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XTVBNSP VBNS RNGB VBN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XCVBNS VBNS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp to VSS in LP
+
+* SPLITTER
+* the nine fast units are drawn as one device nine units wide, which keeps the unit's density and mismatch per area
+XSP1A SD1 VBS SP1_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 25 nA a side, WL 40 um2 for split mismatch, L 80 as four sections
+XSP1B SP1_1 VBS SP1_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSP1C SP1_2 VBS SP1_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSP1D SP1_3 VBS TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSP2A SD2 VBS SP2_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 25 nA a side, WL 40 um2 for split mismatch, L 80 as four sections
+XSP2B SP2_1 VBS SP2_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSP2C SP2_2 VBS SP2_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSP2D SP2_3 VBS TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSP1XA SD1X VBS SP1X_1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nine units, L 80 as four sections
+XSP1XB SP1X_1 VBS SP1X_2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP1XC SP1X_2 VBS SP1X_3 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP1XD SP1X_3 VBS TAIL VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP2XA SD2X VBS SP2X_1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nine units, L 80 as four sections
+XSP2XB SP2X_1 VBS SP2X_2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP2XC SP2X_2 VBS SP2X_3 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP2XD SP2X_3 VBS TAIL VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSS1 X1 SPLITB SD1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch, 25 nA
+XSS2 X2 SPLITB SD2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch, 25 nA
+XSS1X X1 SPLITRB SD1X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drain switch, 225 nA
+XSS2X X2 SPLITRB SD2X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drain switch, 225 nA
+
+* FOLDED PMOS SOURCES
+XPS1 X1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 75 nA, WL 20 um2 keeps the load offset near 3 mV
+XPS2 X2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 75 nA, WL 20 um2 keeps the load offset near 3 mV
+XPS1X X1 VBPS VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ nine units
+XPS2X X2 VBPS VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ nine units
+
+* PMOS CASCODES
+XPC1 MIR VBPC X1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 nA at gm/ID near 17, short for speed
+XPC2 VY VBPC X2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 nA at gm/ID near 17, short for speed
+XPC1X MIR VBPCS X1 VDD sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ nine units
+XPC2X VY VBPCS X2 VDD sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ nine units
+
+* NMOS CASCODED MIRROR
+XNC1 MIR VBNC NB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA, VDsat near 60 mV
+XNC2 VY VBNC NB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA, VDsat near 60 mV
+XNC1X MIR VBNCS NB1 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=2 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
+XNC2X VY VBNCS NB2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=2 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
+XNM1 NB1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA, WL 8.4 um2 for matching, pole above 1 Mrad/s
+XNM2 NB2 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA, WL 8.4 um2 for matching, pole above 1 Mrad/s
+XNM1X NB1 MIRS VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
+XNM2X NB2 MIRS VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
+
+* AUXILIARY TRANSCONDUCTOR
+* VOFF drives the X2 side, so a rise of VOFF pulls VY down and the loop is negative
+XAX1 X1 VREF AS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 nA a side, low VGS keeps the tail saturated
+XAX2 X2 VOFF AS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 nA a side, low VGS keeps the tail saturated
+XATA AS VBN AT_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 nA, five times the VBN unit length, two L 20 sections
+XATB AT_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAX1X X1 VREF ASX VSS sky130_fd_pr__nfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
+XAX2X X2 VOFF ASX VSS sky130_fd_pr__nfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
+XATXA ASX VBNS ATX_1 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units, two L 20 sections
+XATXB ATX_1 VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
+
+* HOLD GATE
+XHN VY COMP VOFF VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold conducts at VOFF near 1.1 V and 1.62 V
+XHP VY COMPB VOFF VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the nfet's charge
+XHDN VOFF COMPB VOFF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy takes back the channel charge
+XHDP VOFF COMP VOFF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy takes back the channel charge
+XCH VOFF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF hold, VOFF on the top plate
+
+* VY RESET
+XRN VY YRST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, charges VY within a cycle
+XRP VY YRSTB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, charges VY within a cycle
+
+* ESTIMATED WIRE LOADS
+CWVY VY VSS 5f
+CWVOFF VOFF VSS 10f
+CWX1 X1 VSS 5f
+CWX2 X2 VSS 5f
+CWMIR MIR VSS 3f
+CWTAIL TAIL VSS 5f
+
+.ends puf_core
