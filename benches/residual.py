@@ -15,7 +15,7 @@ import ngpipe  # noqa: E402
 import runenv  # noqa: E402
 
 STEP = 0.5e-3
-TOLERANCE = 0.2e-6
+TOLERANCE = 2e-6
 MAX_EVALUATIONS = 16
 SAME_DRAW = 1e-6
 PAIR = "xpair0.xm{}.msky130_fd_pr__nfet_01v8"
@@ -34,7 +34,7 @@ def deck(run, crossed):
              ".param vd=0",
              f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Vrng rng 0 {run.fast * vdd}",
              "* pair 0 gates on VCM plus and minus half the searched differential",
-             "Vgp vcm gp0_src {vd/2}", "Rgp gp0_src gp0 10k", "Vgn vcm gn0_src {-vd/2}", "Rgn gn0_src gn0 10k"]
+             "Vgp gp0_src vcm {vd/2}", "Rgp gp0_src gp0 10k", "Vgn gn0_src vcm {-vd/2}", "Rgn gn0_src gn0 10k"]
     lines.append(netlist.control_source("en", "en", vdd, [(times["en"], 1)]))
     lines.append(netlist.control_source("yrst", "yrst", vdd, [(times["en"], 1), (times["yrst_end"], 0)]))
     lines.append(netlist.control_source("comp", "comp", vdd, [(times["en"], 1), (times["comp_end"], 0)]))
@@ -48,7 +48,7 @@ def deck(run, crossed):
     return "\n".join(lines) + "\n", times
 
 
-def search(run, crossed):
+def search(run, crossed, start=None):
     text, times = deck(run, crossed)
     name = "crossed" if crossed else "straight"
     path = os.path.join(run.folder, f"residual_{name}.sp")
@@ -65,19 +65,21 @@ def search(run, crossed):
             session.command(f"alterparam vd={vd:.9g}")
             return session.values(run_line, ["dvy_at"])["dvy_at"]
 
-        first = evaluate(0.0)
-        threshold = session.values(f"let dvth = @m.{PAIR.format(1)}[vth] - @m.{PAIR.format(2)}[vth]\nprint dvth",
-                                   ["dvth"])["dvth"]
-        root, history = measure.find_crossing(evaluate, threshold, STEP, increasing=not crossed,
-                                              tolerance=TOLERANCE, max_evaluations=MAX_EVALUATIONS)
-    print(f"# {name}: dvy(0) = {first:.4g} V, {len(history) + 1} transients, root {root * 1e3:.6f} mV")
-    return root, threshold, len(history) + 1
+        # the drawn threshold shifts, free of the operating point
+        session.command("op")
+        threshold = session.values(f"let dvth = @m.{PAIR.format(1)}[delvto] - @m.{PAIR.format(2)}[delvto]\n"
+                                   "print dvth", ["dvth"])["dvth"]
+        root, history = measure.find_crossing(evaluate, threshold if start is None else start, STEP,
+                                              increasing=not crossed, tolerance=TOLERANCE,
+                                              max_evaluations=MAX_EVALUATIONS)
+    print(f"# {name}: {len(history)} transients, root {root * 1e3:.6f} mV")
+    return root, threshold, len(history)
 
 
 def main():
     run = runenv.from_environment(__doc__)
     straight, dvth_straight, count_straight = search(run, crossed=False)
-    crossed, dvth_crossed, count_crossed = search(run, crossed=True)
+    crossed, dvth_crossed, count_crossed = search(run, crossed=True, start=straight)
     print(f"dvth_straight_mv = {dvth_straight * 1e3:.6f}")
     print(f"dvth_crossed_mv = {dvth_crossed * 1e3:.6f}")
     if abs(dvth_straight - dvth_crossed) > SAME_DRAW:

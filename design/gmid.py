@@ -20,10 +20,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLES = os.path.join(ROOT, "build", "gmid")
 
 DEVICES = {
-    "nfet_01v8": {"polarity": 1, "lengths": [0.15, 0.3, 0.5, 1, 2, 4, 8]},
-    "nfet_01v8_lvt": {"polarity": 1, "lengths": [0.15, 0.3, 0.5, 1, 2, 4, 8]},
-    "pfet_01v8": {"polarity": -1, "lengths": [0.15, 0.3, 0.5, 1, 2, 4, 8]},
-    "pfet_01v8_lvt": {"polarity": -1, "lengths": [0.35, 0.5, 1, 2, 4, 8]},
+    "nfet_01v8": {"polarity": 1, "lengths": [0.15, 0.3, 0.5, 1, 2, 4, 8, 20]},
+    "nfet_01v8_lvt": {"polarity": 1, "lengths": [0.15, 0.3, 0.5, 1, 2, 4, 8, 20]},
+    "pfet_01v8": {"polarity": -1, "lengths": [0.15, 0.3, 0.5, 1, 2, 4, 8, 20]},
+    "pfet_01v8_lvt": {"polarity": -1, "lengths": [0.35, 0.5, 1, 2, 4, 8, 20]},
 }
 WIDTH = 1.0
 VDS = 0.6

@@ -73,21 +73,21 @@ XNC1 MIR VBNC NB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=
 XNC2 VY VBNC NB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA, VDsat near 60 mV
 XNC1X MIR VBNCS NB1 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=2 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
 XNC2X VY VBNCS NB2 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=2 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
-XNM1 NB1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA, WL 8.4 um2 for matching, pole above 1 Mrad/s
-XNM2 NB2 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA, WL 8.4 um2 for matching, pole above 1 Mrad/s
-XNM1X NB1 MIRS VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
-XNM2X NB2 MIRS VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
+XNM1 NB1 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA, WL 10 um2 for matching, W 0.5 because the kit's 0.42 bin fails in ss at L 19 and up
+XNM2 NB2 MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA, WL 10 um2 for matching
+XNM1X NB1 MIRS VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nine units
+XNM2X NB2 MIRS VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nine units
 
 * AUXILIARY TRANSCONDUCTOR
 * VOFF drives the X2 side, so a rise of VOFF pulls VY down and the loop is negative
 XAX1 X1 VREF AS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 nA a side, low VGS keeps the tail saturated
 XAX2 X2 VOFF AS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 nA a side, low VGS keeps the tail saturated
-XATA AS VBN AT_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 nA, five times the VBN unit length, two L 20 sections
-XATB AT_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XATA AS VBN AT_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 12 nA, a quarter of the VBN unit's W/L, two L 20 sections
+XATB AT_1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XAX1X X1 VREF ASX VSS sky130_fd_pr__nfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
 XAX2X X2 VOFF ASX VSS sky130_fd_pr__nfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units
-XATXA ASX VBNS ATX_1 VSS sky130_fd_pr__nfet_01v8 w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine units, two L 20 sections
-XATXB ATX_1 VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
+XATXA ASX VBNS ATX_1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nine units, two L 20 sections
+XATXB ATX_1 VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * HOLD GATE
 XHN VY COMP VOFF VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold conducts at VOFF near 1.1 V and 1.62 V

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Key of one mismatch sample at the run's corner and on the kit's typical mismatch section."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import netlist  # noqa: E402
+import ngpipe  # noqa: E402
+import runenv  # noqa: E402
+
+sys.path.insert(0, os.path.join(runenv.ROOT, "design"))
+import kit  # noqa: E402
+
+PAIRS = 16
+SAME_DRAW = 1e-6
+DEVICE = "@m.xpair{}.xm{}.msky130_fd_pr__nfet_01v8[delvto]"
+
+
+def deck(run, header):
+    """Compensation settled at the operating point, then one comparison of the pair that 'pair' selects."""
+    period = netlist.PERIOD[run.fast]
+    comparison = netlist.LATER_BIT[run.fast][2]
+    times = {"comp_end": 0.5 * period, "select": period}
+    times["strobe"] = times["select"] + (comparison - 0.5) * period
+    times["capture"] = times["select"] + comparison * period
+    vdd = run.vdd
+    lines = ["* key, one comparison per pair", f".include {header}", f".include {run.netlist}",
+             ".param pair=0",
+             f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Ven en 0 {vdd}", f"Vrng rng 0 {run.fast * vdd}",
+             "Vyrst yrst 0 0"]
+    # controls start in compensation, so the operating point is the settled loop
+    lines.append(f"Vcomp comp_src 0 pwl(0 {vdd} {times['comp_end']:.9g} {vdd} {times['comp_end'] + 2e-9:.9g} 0)")
+    lines.append("Rcomp comp_src comp 1k")
+    lines.append(f"Vsplit split_src 0 pwl(0 {vdd} {times['select']:.9g} {vdd} {times['select'] + 2e-9:.9g} 0)")
+    lines.append("Rsplit split_src split 1k")
+    lines.append(netlist.control_source("strobe", "strobe", vdd, [(times["strobe"], 1)]))
+    for k in range(PAIRS):
+        lines.append(f"Vsel{k} sel{k}_src 0 pwl(0 0 {times['select']:.9g} 0 {times['select'] + 2e-9:.9g} "
+                     f"{{{vdd}*(pair=={k})}})")
+        lines.append(f"Rsel{k} sel{k}_src sel{k} 1k")
+    lines.append(netlist.bench_netlist())
+    lines.append(".end")
+    return "\n".join(lines) + "\n", times
+
+
+def read_key(run, header, name):
+    text, times = deck(run, header)
+    path = os.path.join(run.folder, f"key_{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    period = netlist.PERIOD[run.fast]
+    run_line = (f"reset\ntran {period / 50:.4g} {times['capture']:.6g} 0 {period / 20:.4g}\n"
+                "let dvy_wave = v(vy) - v(voff)\n"
+                f"meas tran dvy find dvy_wave at={times['strobe'] - 1e-9:.9g}\n"
+                f"meas tran bit find v(bit) at={times['capture'] - 1e-9:.9g}")
+    bits, margins = [], []
+    with ngpipe.Session(path, run.folder, f"key_{name}.log") as session:
+        session.command("save v(vy) v(voff) v(bit)\nop")
+        names = [f"dvth{k}" for k in range(PAIRS)]
+        lets = "\n".join(f"let dvth{k} = {DEVICE.format(k, 1)} - {DEVICE.format(k, 2)}" for k in range(PAIRS))
+        thresholds = session.values(lets + "\nprint " + " ".join(names), names)
+        for k in range(PAIRS):
+            session.command(f"alterparam pair={k}")
+            values = session.values(run_line, ["dvy", "bit"])
+            level = values["bit"] / run.vdd
+            if 0.1 < level < 0.9:
+                raise ngpipe.SimulationError(f"{name}: pair {k} left BIT at {values['bit']:.3f} V")
+            bits.append(1 if level >= 0.9 else 0)
+            margins.append(abs(values["dvy"]))
+    return bits, margins, [thresholds[n] for n in names]
+
+
+def typical_header(run):
+    """The kit's tt_mm section with the run's seed, at the typical supply and temperature."""
+    path = os.path.join(run.folder, "typical_header.spice")
+    with open(path, "w") as handle:
+        handle.write(kit.corner_header("tt", mismatch=True, seed=run.seed))
+    return path
+
+
+def as_hex(bits):
+    return f"{sum(bit << k for k, bit in enumerate(bits)):04x}"
+
+
+def main():
+    run = runenv.from_environment(__doc__)
+    bits, margins, thresholds = read_key(run, run.header, "corner")
+    typical_run = runenv.Run(run.folder, None, run.netlist, "tt", kit.CORNERS["tt"]["vdd"],
+                             kit.CORNERS["tt"]["temp"], run.seed, run.fast)
+    typical_bits, _, typical_thresholds = read_key(typical_run, typical_header(run), "typical")
+    print(f"dvth_corner_mv = {thresholds[0] * 1e3:.6f}")
+    print(f"dvth_typical_mv = {typical_thresholds[0] * 1e3:.6f}")
+    if any(abs(a - b) > SAME_DRAW for a, b in zip(thresholds, typical_thresholds)):
+        print("the corner and typical decks drew different mismatch", file=sys.stderr)
+        return 1
+    flips = sum(a != b for a, b in zip(bits, typical_bits))
+    print(f"key = 0x{as_hex(bits)}")
+    print(f"key_typical = 0x{as_hex(typical_bits)}")
+    print(f"flip_fraction = {flips / PAIRS:.6f}")
+    print(f"ones_fraction = {sum(bits) / PAIRS:.6f}")
+    print(f"min_margin_mv = {min(margins) * 1e3:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+* puf16 compensation loop, VREF driven from the bench
+
+.param rng_level = {fast_range * vdd}
+
+* SUPPLY AND CONTROLS
+Vdd vdd 0 {vdd}
+Iref vdd ibias 100n
+Ven en 0 {vdd}
+Vrng rng 0 {rng_level}
+Vsplit split 0 {vdd}
+Vcomp comp 0 {vdd}
+Vyrst yrst 0 0
+Vstrobe strobe 0 0
+Vsel sel 0 0
+
+* VREF INJECTION
+* the bias keeps its own VREF, and the core's copy gets the test signal on top
+Vinject vref_core vref dc 0 ac 1
+
+* MACRO WITH THE CORE'S VREF BROKEN OUT
+XBIAS vdd 0 ibias en rng tail vcm vbs vref vbp vbpc vbnc vbn puf_bias
+XPAIR0 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR1 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR2 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR3 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR4 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR5 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR6 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR7 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR8 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR9 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR10 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR11 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR12 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR13 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR14 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR15 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XCORE vdd 0 tail x1 x2 vy voff vref_core vbs vbp vbpc vbnc vbn split yrst comp rng puf_core
+XLATCH vdd 0 vy voff strobe rng vbn bit puf_latch
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let loop_error_mv = 1000 * (v(voff) - v(vref_core))
+print loop_error_mv
+ac dec 20 1 100meg
+let h = v(voff) / v(vref_core)
+wrdata loop.txt h
+.endc
+
+.end

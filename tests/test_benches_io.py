@@ -1,0 +1,99 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop_margin  # noqa: E402
+import measure  # noqa: E402
+import ngpipe  # noqa: E402
+
+
+# LOOP TABLE
+def write_loop(path, gain=1e4, pole=10.0):
+    with open(path, "w") as handle:
+        handle.write(" frequency       h               h              \n")
+        for k in range(0, 141):
+            f = 10 ** (k / 20)
+            t = gain / (1 + 1j * f / pole)
+            h = t / (1 + t)
+            handle.write(f" {f:.8e} {h.real:.8e} {h.imag:.8e}\n")
+
+
+def run_margin(path):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_margin.py"), str(path)],
+                          capture_output=True, text=True)
+
+
+def test_margin_script_prints_known_loop(tmp_path):
+    path = tmp_path / "loop.txt"
+    write_loop(path)
+    result = run_margin(path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["ugf_hz"]) == pytest.approx(1e5, rel=0.01)
+    assert float(figures["pm_deg"]) == pytest.approx(90.0, abs=0.5)
+
+
+def test_margin_script_fails_on_missing_file(tmp_path):
+    assert run_margin(tmp_path / "absent.txt").returncode != 0
+
+
+@pytest.mark.parametrize("damage", ["header", "field", "number"])
+def test_margin_script_fails_on_garbled_table(tmp_path, damage):
+    path = tmp_path / "loop.txt"
+    write_loop(path)
+    lines = path.read_text().splitlines()
+    if damage == "header":
+        lines[0] = " frequency h"
+    elif damage == "field":
+        lines[5] = lines[5].rsplit(None, 1)[0]
+    else:
+        lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert run_margin(path).returncode != 0
+
+
+# NGSPICE PIPE
+DIVIDER = """* divider
+.param ratio=0.5
+V1 a 0 1
+R1 a b {1k * (1 - ratio) / ratio}
+R2 b 0 1k
+.end
+"""
+
+
+def test_pipe_session_alters_and_reads(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    with ngpipe.Session(str(deck), str(tmp_path)) as session:
+        first = session.values("op\nprint v(b)", ["v(b)"])["v(b)"]
+        session.command("alterparam ratio=0.25")
+        second = session.values("reset\nop\nprint v(b)", ["v(b)"])["v(b)"]
+    assert first == pytest.approx(0.5, rel=1e-6)
+    assert second == pytest.approx(0.25, rel=1e-6)
+
+
+def test_pipe_session_raises_on_ngspice_error(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    with ngpipe.Session(str(deck), str(tmp_path)) as session:
+        with pytest.raises(ngpipe.SimulationError):
+            session.values("op\nprint v(nowhere)", ["v(nowhere)"])
+
+
+def test_pipe_session_raises_on_missing_value(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    with ngpipe.Session(str(deck), str(tmp_path)) as session:
+        with pytest.raises(ngpipe.SimulationError):
+            session.values("op\necho nothing", ["v(b)"])
+
+
+def test_pipe_session_needs_its_deck(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        ngpipe.Session(str(tmp_path / "absent.sp"), str(tmp_path))

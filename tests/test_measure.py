@@ -1,0 +1,119 @@
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import measure  # noqa: E402
+
+
+# CROSSING SEARCH
+def saturating(offset, gain=900.0, rail=0.9):
+    return lambda x: max(-rail, min(rail, gain * (x - offset)))
+
+
+@pytest.mark.parametrize("offset", [-44.1e-3, 3.7e-3])
+def test_crossing_of_a_saturating_ramp(offset):
+    root, history = measure.find_crossing(saturating(offset), 0.0, 0.5e-3, True, 2e-6, 40)
+    assert root == pytest.approx(offset, abs=2e-6)
+    assert len(history) < 40
+
+
+def test_crossing_of_a_falling_ramp():
+    falling = lambda x: -saturating(1.5e-3)(x)
+    root, _ = measure.find_crossing(falling, 0.0, 0.5e-3, False, 2e-6, 40)
+    assert root == pytest.approx(1.5e-3, abs=2e-6)
+
+
+def test_crossing_with_the_wrong_slope_fails():
+    # a falling function searched as rising walks away from the root
+    falling = lambda x: -saturating(1.5e-3)(x)
+    with pytest.raises(measure.MeasureError):
+        measure.find_crossing(falling, 0.0, 0.5e-3, True, 2e-6, 12)
+
+
+def test_crossing_stops_at_the_evaluation_limit():
+    with pytest.raises(measure.MeasureError):
+        measure.find_crossing(lambda x: 1.0, 0.0, 1e-3, True, 1e-6, 5)
+
+
+def test_crossing_rejects_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.find_crossing(lambda x: float("nan"), 0.0, 1e-3, True, 1e-6, 5)
+
+
+# PHASE MARGIN
+def one_pole_loop(gain, pole, second=None):
+    def loop(f):
+        s = 2j * math.pi * f
+        t = gain / (1 + s / (2 * math.pi * pole))
+        if second:
+            t /= 1 + s / (2 * math.pi * second)
+        return t
+    return loop
+
+
+def closed(loop, frequencies):
+    return [loop(f) / (1 + loop(f)) for f in frequencies]
+
+
+FREQUENCIES = [10 ** (k / 20) for k in range(0, 161)]
+
+
+def test_single_pole_margin_is_ninety():
+    ugf, margin = measure.phase_margin(FREQUENCIES, closed(one_pole_loop(1e4, 10.0), FREQUENCIES))
+    assert ugf == pytest.approx(1e5, rel=0.01)
+    assert margin == pytest.approx(90.0, abs=0.5)
+
+
+def test_second_pole_at_the_crossing_gives_about_52():
+    # T = 1e4 / ((1 + s/p1)(1 + s/p2)) with p2 = 1e5: crossing near 78.6 kHz, margin 51.8 degrees
+    ugf, margin = measure.phase_margin(FREQUENCIES, closed(one_pole_loop(1e4, 10.0, 1e5), FREQUENCIES))
+    assert ugf == pytest.approx(78.6e3, rel=0.02)
+    assert margin == pytest.approx(51.8, abs=0.5)
+
+
+def test_positive_loop_has_no_margin():
+    positive = lambda f: -one_pole_loop(1e4, 10.0)(f)
+    _, margin = measure.phase_margin(FREQUENCIES, closed(positive, FREQUENCIES))
+    assert margin <= 0
+
+
+def test_loop_from_closed_inverts_closed_loop():
+    t = cmath.rect(37.0, -1.2)
+    assert measure.loop_from_closed(t / (1 + t)) == pytest.approx(t)
+
+
+@pytest.mark.parametrize("frequencies, response", [
+    ([1.0], [0.5]),
+    ([1.0, 2.0], [0.5]),
+    ([2.0, 1.0], [0.99, 0.5]),
+])
+def test_margin_rejects_bad_sweeps(frequencies, response):
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequencies, response)
+
+
+def test_margin_without_a_crossing_fails():
+    low = [0.1 + 0j for _ in FREQUENCIES]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCIES, low)
+
+
+# WORST OF
+@pytest.mark.parametrize("values, expected", [
+    ([0.2, -0.7], -0.7),
+    ([-0.7, 0.2], -0.7),
+    ([0.9, -0.3], 0.9),
+    ([-0.3, 0.9], 0.9),
+])
+def test_worst_keeps_sign_in_both_orders(values, expected):
+    assert measure.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")]])
+def test_worst_rejects_empty_or_nan(values):
+    with pytest.raises(measure.MeasureError):
+        measure.worst(values)
