@@ -7,6 +7,7 @@ import subprocess
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURES = ("error", "timestep too small", "singular matrix", "failed", "aborted")
 MARK = "@@ngpipe-done"
+STEPPING = re.compile(r"^\s*warning: .*stepping failed\s*$", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -37,6 +38,9 @@ class Session:
         output = "".join(lines)
         for line in lines:
             body = line.split("->", 1)[-1] if line.lstrip().startswith("ngspice") else line
+            # a failed stepping method is a warning while ngspice goes on to the next one
+            if STEPPING.search(body):
+                continue
             if any(word in body.lower() for word in FAILURES) and not body.lstrip().startswith("echo"):
                 raise SimulationError(f"ngspice reported a failure during: {text}\n{line.strip()}")
         return output

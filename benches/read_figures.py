@@ -1,36 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of a puf16 read bench from its ngspice ``wrdata`` table.
-
-Table format: ngspice ``wrdata`` with ``set wr_singlescale`` and ``set wr_vecnames``, so one header line of
-names, then whitespace-separated numbers, one row per time point; columns are found by name (case-insensitive,
-``v(x)`` or ``x``): time, v(start), v(done), v(en), v(sel0)..v(sel15), v(bit), isupply (the current drawn by
-the macro from VDD plus IBIAS, in A, positive when drawn: e.g. ``let isupply = -(i(vdd) + i(vibias))`` for two
-voltage sources, since ngspice counts a source's current into its + node), and optionally v(clk).
-
-A read starts at the first rising CLK edge while START is high (without a clk column: START's rising edge) and
-ends at DONE's rising edge; a START rising during a read is ignored, as the sequencer does. Bit k is captured at
-SEL[k]'s falling edge, where v(bit) is sampled. Edges are the vdd/2 crossings (0.4/0.6 vdd hysteresis), linearly
-interpolated between rows.
-
-Printed, one ``name = number`` a line: t_read_us (first read), t_bit_us (largest of START-to-KEY[0] and the
-bit periods between consecutive SEL falling edges, over all reads), i_avg_ua (mean of isupply over the first
-read), read_errors, reads, and key1, key2, ... (hex, for information).
-
-read_errors counts: a DONE that is missing (the read ended with EN falling instead) or later than
---t-read-max-us; a bit whose v(bit) at its capture edge is not within 10 % of a rail; EN high (above vdd/2) from
-DONE + --tol-ns to the next read or the end of the table; a later read whose key differs from the first; and,
-as a bit that cannot be read, a bit with no capture edge, with more than one in a read, or captured before
-the bit below it.
-
-Exit status 2 with a message on stderr, and no figures, for: a missing or unreadable file, no header, a missing
-column, a garbled line (wrong field count, a non-number, time running backwards), no START, a START pulse that
-no rising CLK edge samples, a read that never finishes (no DONE rise and no EN fall after its start), or a
---reads count that does not match.
-
-Usage: read_figures.py TABLE --vdd 1.8 (--t-read-max-us 417 | --range fast|lp) [--reads 2] [--tol-ns 100]
-TABLE defaults to $SIGNOFF_DIR/read.txt and --vdd to $SIGNOFF_VDD when those are set.
-"""
-
 import argparse
 import bisect
 import math
@@ -38,14 +6,15 @@ import os
 import sys
 
 NBITS = 16
-# Nominal read times from the architecture and puf_seq's default counts:
-# fast 49 + 15 * 22 = 379 cycles at 1 MHz, LP 9 + 15 * 8 = 129 cycles at 32.768 kHz.
+
+# NOMINAL READ TIMES
+# fast 49 + 15 x 22 cycles at 1 MHz, LP 9 + 15 x 8 cycles at 32.768 kHz
 NOMINAL_READ_US = {"fast": 379.0, "lp": 129 / 32768.0 * 1e6}
 LATE_FACTOR = 1.1
 
 
 class TableError(Exception):
-    """A problem with the input that makes every figure meaningless."""
+    pass
 
 
 def norm(name):
@@ -55,12 +24,13 @@ def norm(name):
     return n
 
 
+# TABLE COLUMNS
+# isupply is the current drawn from VDD plus IBIAS, in A, positive when drawn.
 REQUIRED = ["time", "start", "done", "en"] + ["sel%d" % k for k in range(NBITS)] + ["bit", "isupply"]
 OPTIONAL = ["clk"]
 
 
 def read_table(path):
-    """Return {column: list of floats} for the required and optional columns."""
     if not os.path.isfile(path):
         raise TableError("no table file %s" % path)
     try:
@@ -116,7 +86,6 @@ def read_table(path):
 
 
 class Wave:
-    """A piecewise-linear waveform over the table's time points."""
 
     def __init__(self, t, v):
         self.t = t
@@ -135,7 +104,7 @@ class Wave:
         return v[i - 1] + (v[i] - v[i - 1]) * (x - t0) / (t1 - t0)
 
     def edges(self, vdd, rising):
-        """Interpolated vdd/2 crossings in one direction, with 0.4/0.6 vdd hysteresis."""
+        # vdd/2 crossings, 0.4/0.6 vdd hysteresis
         t, v = self.t, self.v
         mid, lo, hi = 0.5 * vdd, 0.4 * vdd, 0.6 * vdd
         out = []
@@ -184,7 +153,6 @@ def first_after(times, x, upto=None):
 
 
 def analyse(cols, vdd, t_read_max, tol, n_reads=None):
-    """Return (figures dict, keys list, error notes list)."""
     t = cols["time"]
     w = {c: Wave(t, cols[c]) for c in cols if c != "time"}
     t_end_table = t[-1]
@@ -199,11 +167,12 @@ def analyse(cols, vdd, t_read_max, tol, n_reads=None):
     if not start_r:
         raise TableError("no START pulse in the table")
 
+    # READS
     reads = []
     busy_until = -math.inf
     for ts in start_r:
         if ts <= busy_until:
-            continue  # START during a read is ignored
+            continue  # ignored during a read
         if clk_r is not None:
             tf = first_after(start_f, ts)
             t0 = first_after(clk_r, ts, tf if tf is not None else t_end_table)
@@ -228,6 +197,7 @@ def analyse(cols, vdd, t_read_max, tol, n_reads=None):
     if n_reads is not None and len(reads) != n_reads:
         raise TableError("expected %d reads, found %d" % (n_reads, len(reads)))
 
+    # ERRORS AND KEYS
     errors = []
     t_bit = 0.0
     keys = []
@@ -238,7 +208,7 @@ def analyse(cols, vdd, t_read_max, tol, n_reads=None):
             errors.append("%s: DONE missing (EN fell at %.6g s)" % (name, t_end))
         elif t_end - t0 > t_read_max:
             errors.append("%s: DONE late, %.6g us > %.6g us" % (name, (t_end - t0) * 1e6, t_read_max * 1e6))
-        # EN after DONE, up to the next read's start or the table's end
+        # EN after DONE
         if not rd["missing_done"]:
             nxt = reads[r + 1]["t0"] if r + 1 < len(reads) else t_end_table
             m = w["en"].max_between(t_end + tol, nxt)
@@ -286,14 +256,16 @@ def analyse(cols, vdd, t_read_max, tol, n_reads=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(
+        description="read_figures.py TABLE --vdd 1.8 (--range fast|lp | --t-read-max-us 417) [--reads 2]")
     dflt_table = os.path.join(os.environ["SIGNOFF_DIR"], "read.txt") if os.environ.get("SIGNOFF_DIR") else None
     ap.add_argument("table", nargs="?", default=dflt_table, help="wrdata table (default $SIGNOFF_DIR/read.txt)")
     ap.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD)")
     ap.add_argument("--t-read-max-us", type=float, default=None,
                     help="DONE later than this after the read's start is an error")
     ap.add_argument("--range", choices=sorted(NOMINAL_READ_US), default=None,
-                    help="sets --t-read-max-us to %.1f x the nominal read of that range" % LATE_FACTOR)
+                    help="sets --t-read-max-us to %.1f x the nominal read of that range "
+                         "(default from $SIGNOFF_FAST_RANGE)" % LATE_FACTOR)
     ap.add_argument("--reads", type=int, default=None, help="number of reads the table must hold")
     ap.add_argument("--tol-ns", type=float, default=100.0,
                     help="settling allowed after DONE before EN must be low, and for the last capture")
@@ -313,10 +285,20 @@ def main(argv=None):
             return fail("SIGNOFF_VDD=%r is not a number" % os.environ["SIGNOFF_VDD"])
     if vdd is None or not vdd > 0:
         return fail("give --vdd (a positive supply in V)")
+    range_name = args.range
+    fast_range = os.environ.get("SIGNOFF_FAST_RANGE")
+    if range_name is None and fast_range is not None:
+        try:
+            level = float(fast_range)
+        except ValueError:
+            level = None
+        if level not in (0.0, 1.0):
+            return fail("SIGNOFF_FAST_RANGE=%r is neither 0 nor 1" % fast_range)
+        range_name = "fast" if level == 1.0 else "lp"
     if args.t_read_max_us is not None:
         t_max = args.t_read_max_us * 1e-6
-    elif args.range is not None:
-        t_max = LATE_FACTOR * NOMINAL_READ_US[args.range] * 1e-6
+    elif range_name is not None:
+        t_max = LATE_FACTOR * NOMINAL_READ_US[range_name] * 1e-6
     else:
         return fail("give --t-read-max-us or --range")
     try:

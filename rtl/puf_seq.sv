@@ -1,41 +1,19 @@
-// puf_seq: read sequencer and key register of the puf16 mismatch-key macro.
-//
-// One read runs sixteen bits k = 0..15. Each bit, counted in CLK cycles of
-// the range latched in RNG at START:
-//   reset         YRST, SPLIT high for R cycles (first bit R_FIRST); on the
-//                 first bit COMP is high as well (VOFF preset to VREF)
-//   compensation  COMP, SPLIT high for C cycles (first bit C_FIRST), from a
-//                 rising edge; COMP stays high one more half cycle and falls
-//                 on the next falling edge
-//   gap           half a cycle with SPLIT only
-//   comparison    SEL[k] high for M cycles from the next rising edge (SPLIT
-//                 falls there); STROBE rises on the falling edge M - 1/2
-//                 cycles after SEL[k] rose
-// The rising edge that ends a comparison samples BIT into KEY[k], drops
-// SEL[k] and STROBE and starts the next bit's reset, or after bit 15 ends
-// the read (EN, BUSY low, DONE high). A bit takes R + C + 1 + M cycles.
-//
-// Structure: a posedge state machine whose registers drive every output
-// directly, plus two negedge flops (COMP hold-over and STROBE). COMP is
-// comp_p | comp_n and STROBE is strobe_n & last_p; in both pairs the two
-// inputs never change at the same edge, so the gates do not glitch.
-// Every flop has the asynchronous active-low reset RST_N.
+// Read sequencer and key register of puf16.
 
 module puf_seq #(
-    // fast range (RANGE = 1)
+    // FAST RANGE COUNTS
     parameter int unsigned R_FIRST_FAST = 16,
     parameter int unsigned R_FAST       = 1,
     parameter int unsigned C_FIRST_FAST = 24,
     parameter int unsigned C_FAST       = 12,
     parameter int unsigned M_FAST       = 8,
-    // low-power range (RANGE = 0)
+    // LOW-POWER RANGE COUNTS
     parameter int unsigned R_FIRST_LP   = 2,
     parameter int unsigned R_LP         = 1,
     parameter int unsigned C_FIRST_LP   = 4,
     parameter int unsigned C_LP         = 4,
     parameter int unsigned M_LP         = 2,
-    // counter width: every count above must fit (checked below)
-    parameter int unsigned CW           = 8
+    parameter int unsigned CW           = 8   // counter width
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -54,9 +32,8 @@ module puf_seq #(
     output logic        BUSY
 );
 
-    // ---------------------------------------------------------------- checks
+    // COUNT CHECKS
     localparam int unsigned CMAX = (1 << CW);
-    // Elaboration-time checks (no simulation or synthesis logic).
     if (R_FIRST_FAST < 1 || R_FAST < 1 || C_FIRST_FAST < 1 || C_FAST < 1 ||
         M_FAST < 1 || R_FIRST_LP < 1 || R_LP < 1 || C_FIRST_LP < 1 ||
         C_LP < 1 || M_LP < 1) begin : g_count_min
@@ -69,7 +46,7 @@ module puf_seq #(
         $error("puf_seq: a cycle count does not fit CW bits");
     end
 
-    // Counter load values (count - 1), truncated to CW bits.
+    // COUNTER LOADS
     localparam logic [CW-1:0] LRF_F = CW'(R_FIRST_FAST - 1);
     localparam logic [CW-1:0] LR_F  = CW'(R_FAST - 1);
     localparam logic [CW-1:0] LCF_F = CW'(C_FIRST_FAST - 1);
@@ -81,7 +58,7 @@ module puf_seq #(
     localparam logic [CW-1:0] LC_L  = CW'(C_LP - 1);
     localparam logic [CW-1:0] LM_L  = CW'(M_LP - 1);
 
-    // ----------------------------------------------------------------- state
+    // STATE
     typedef enum logic [2:0] {
         S_IDLE  = 3'd0,
         S_RESET = 3'd1,
@@ -91,19 +68,20 @@ module puf_seq #(
     } state_t;
 
     state_t        state;
-    logic [CW-1:0] cnt;      // cycles left in the phase, minus one
+    logic [CW-1:0] cnt;      // cycles left, minus one
     logic [3:0]    bitk;     // bit being read
-    logic          comp_p;   // COMP, posedge part
+    logic          comp_p;   // COMP, rising-edge part
     logic          comp_n;   // COMP held over to the next falling edge
-    logic          last_p;   // in the last comparison cycle (posedge)
-    logic          strobe_n; // STROBE, negedge part
+    logic          last_p;   // last comparison cycle
+    logic          strobe_n; // STROBE, falling-edge part
 
     wire first = (bitk == 4'd0);
     wire [CW-1:0] ld_c = RNG ? (first ? LCF_F : LC_F) : (first ? LCF_L : LC_L);
     wire [CW-1:0] ld_m = RNG ? LM_F : LM_L;
-    wire [CW-1:0] ld_r = RNG ? LR_F : LR_L;        // later bits only
-    wire [CW-1:0] ld_r0 = RANGE ? LRF_F : LRF_L;   // first bit, at START
+    wire [CW-1:0] ld_r = RNG ? LR_F : LR_L;        // later bits
+    wire [CW-1:0] ld_r0 = RANGE ? LRF_F : LRF_L;   // first bit at START
 
+    // RISING-EDGE STATE MACHINE
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             state  <= S_IDLE;
@@ -123,7 +101,6 @@ module puf_seq #(
             case (state)
                 S_IDLE: begin
                     if (START) begin
-                        // bit 0 reset begins at this edge
                         state  <= S_RESET;
                         cnt    <= ld_r0;
                         bitk   <= 4'd0;
@@ -134,7 +111,7 @@ module puf_seq #(
                         KEY    <= 16'h0000;
                         YRST   <= 1'b1;
                         SPLIT  <= 1'b1;
-                        comp_p <= 1'b1;      // VOFF preset on the first bit
+                        comp_p <= 1'b1;      // VOFF preset
                     end
                 end
                 S_RESET: begin
@@ -149,8 +126,8 @@ module puf_seq #(
                 end
                 S_COMP: begin
                     if (cnt == '0) begin
-                        // comp_n keeps COMP high to the next falling edge;
-                        // the second half of this cycle is the gap
+                        // comp_n holds COMP to the falling edge, and the
+                        // second half of this cycle is the gap.
                         state  <= S_GAP;
                         comp_p <= 1'b0;
                     end else begin
@@ -201,8 +178,7 @@ module puf_seq #(
         end
     end
 
-    // Negedge stage: COMP falls half a cycle after comp_p, STROBE rises in
-    // the middle of the last comparison cycle.
+    // FALLING-EDGE STAGE
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             comp_n   <= 1'b0;
@@ -213,6 +189,8 @@ module puf_seq #(
         end
     end
 
+    // The two inputs of each gate never change on the same edge, so COMP and
+    // STROBE do not glitch.
     assign COMP   = comp_p | comp_n;
     assign STROBE = strobe_n & last_p;
 

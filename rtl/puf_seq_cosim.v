@@ -1,22 +1,11 @@
-// puf_seq_cosim: wrapper of puf_seq for ngspice's d_cosim (Verilator via
-// `ngspice vlnggen`). One input vector and one output vector, because
-// vlnggen reorders separate ports. d_cosim maps an instance's node list
-// onto a vector most significant bit first, so the nodes are listed in the
-// order of the concatenations below:
-//
-//   adut [clk rst_n start range bit ksel]
-//   +    [en rng split yrst comp strobe done busy
-//   +     sel15 sel14 ... sel0 kb7 kb6 ... kb0] seq
-//
-// Both vectors stay within 32 bits: the installed vlnggen shim addresses
-// bits with (1 << i) on an int, which is wrong above bit 31. KEY[15:0] is
-// therefore read as a byte KB[7:0] = KSEL ? KEY[15:8] : KEY[7:0]; a bench
-// that reconstructs the key from BIT ties KSEL low and leaves kb7..kb0 open.
+// Wrapper of puf_seq for ngspice d_cosim.
 
 module puf_seq_cosim (
-    input  wire [5:0]  d_in,
+    input  wire [5:0]  d_in,   // vlnggen reorders separate ports
     output wire [31:0] d_out
 );
+
+    // INPUTS
     wire        clk   = d_in[5];
     wire        rst_n = d_in[4];
     wire        start = d_in[3];
@@ -24,6 +13,7 @@ module puf_seq_cosim (
     wire        bitin = d_in[1];
     wire        ksel  = d_in[0];
 
+    // SEQUENCER
     wire        en, rng, split, yrst, comp, strobe, done, busy;
     wire [15:0] sel, key;
 
@@ -33,6 +23,8 @@ module puf_seq_cosim (
         .COMP(comp), .STROBE(strobe), .KEY(key), .DONE(done), .BUSY(busy)
     );
 
+    // vlnggen addresses bits with (1 << i) on an int, so a vector wider than
+    // 32 bits is read wrongly. KEY is therefore read a byte at a time by KSEL.
     assign d_out = {en, rng, split, yrst, comp, strobe, done, busy,
                     sel, (ksel ? key[15:8] : key[7:0])};
 endmodule

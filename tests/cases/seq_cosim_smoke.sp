@@ -1,23 +1,4 @@
-* seq_cosim_smoke: puf_seq through d_cosim with bridges, both ranges
-*
-* Run from the repository root after `make cosim`:
-*   ngspice -b tests/cases/seq_cosim_smoke.sp
-* Options (-D): range=fast|lp|both (default both), outdir=DIR for the wrdata
-* tables (default build/seq). Each range writes DIR/smoke_<range>.txt in the
-* format of benches/read_figures.py and prints `name = number` lines.
-*
-* Stimulus: 1.8 V rails, CLK a PULSE with 5 ns edges (1 MHz fast, 32.768 kHz
-* LP), RST_N released at 1.2 cycles, START one-cycle pulses launched 50 ns
-* after rising edges 3 (sampled at edge 4, the read), 53 (during the read,
-* must be ignored) and n1+9 (second read; n1 = edge of the first DONE).
-* RANGE is the range under test only around the two sampling edges and the
-* opposite value elsewhere, so a RANGE that is not latched shows up.
-* BIT is a D flip-flop clocked by STROBE whose D is the OR of the SEL lines
-* of the one bits of PATTERN = 0x4E35 = 20021 (bits 0 2 4 5 9 10 11 14), so
-* it behaves like the latch: it changes at STROBE and holds to the next one.
-* KSEL reads KEY as two bytes after each read (low at DONE+2, high at DONE+5
-* cycles). The supply is a stand-in (5 uA while EN plus 0.1 uA always), only
-* to exercise read_figures' current column.
+puf_seq co-simulation smoke test, both ranges
 
 .param vdd = 1.8
 .param fast = 1
@@ -30,27 +11,32 @@
 .csparam ncyc = {ncyc}
 .csparam n2 = {n2}
 
-* ---------------------------------------------------------------- sources
+* SOURCES
 VDD vdd 0 {vdd}
+* supply stand-in, 5 uA while EN is high
 Bload vdd 0 I = 5u * v(en) / {vdd} + 0.1u
 
 Vclk clk 0 PULSE(0 {vdd} {0.5*tper} 5n 5n {0.5*tper - 5n} {tper})
 Vrst rst_n 0 PWL(0 0 {1.2*tper} 0 {1.2*tper + 5n} {vdd})
+* START: read, ignored, second read
 Vstart start 0 PWL(0 0
 + {3.5*tper + tl} 0 {3.5*tper + tl + 5n} {vdd} {4.5*tper + tl} {vdd} {4.5*tper + tl + 5n} 0
 + {53.5*tper + tl} 0 {53.5*tper + tl + 5n} {vdd} {54.5*tper + tl} {vdd} {54.5*tper + tl + 5n} 0
 + {(n2 - 0.5)*tper + tl} 0 {(n2 - 0.5)*tper + tl + 5n} {vdd}
 + {(n2 + 0.5)*tper + tl} {vdd} {(n2 + 0.5)*tper + tl + 5n} 0)
+* RANGE holds the range under test only around the two sampling edges, so a
+* RANGE that is not latched changes the read.
 Vrange range 0 PWL(0 {vdd*fast}
 + {5.2*tper} {vdd*fast} {5.2*tper + 5n} {vdd*(1 - fast)}
 + {(n2 - 2.2)*tper} {vdd*(1 - fast)} {(n2 - 2.2)*tper + 5n} {vdd*fast}
 + {(n2 + 1.2)*tper} {vdd*fast} {(n2 + 1.2)*tper + 5n} {vdd*(1 - fast)})
+* key bytes after each read
 Vksel ksel 0 PWL(0 0
 + {(n1 + 3.25)*tper} 0 {(n1 + 3.25)*tper + 5n} {vdd}
 + {(n1 + 6.25)*tper} {vdd} {(n1 + 6.25)*tper + 5n} 0
 + {(n2 + ncyc + 3.25)*tper} 0 {(n2 + ncyc + 3.25)*tper + 5n} {vdd})
 
-* ---------------------------------------------------------------- bridges
+* BRIDGES
 .model a2d adc_bridge in_low = {0.5*vdd} in_high = {0.5*vdd}
 + rise_delay = 2n fall_delay = 2n
 .model d2a dac_bridge out_low = 0 out_high = {vdd} out_undef = {0.5*vdd}
@@ -59,7 +45,7 @@ Vksel ksel 0 PWL(0 0
 Ain [clk rst_n start range bit ksel]
 +   [d_clk d_rst_n d_start d_range d_bit d_ksel] a2d
 
-* ------------------------------------------------------------ sequencer
+* SEQUENCER
 .model seq d_cosim simulation = "build/cosim/puf_seq_cosim.so" delay = 2n
 Aseq [d_clk d_rst_n d_start d_range d_bit d_ksel]
 +    [d_en d_rng d_split d_yrst d_comp d_strobe d_done d_busy
@@ -80,7 +66,9 @@ Aout [d_en d_rng d_split d_yrst d_comp d_strobe d_done d_busy
 Bkb kb 0 V = (v(kb0) + 2*v(kb1) + 4*v(kb2) + 8*v(kb3) + 16*v(kb4)
 + + 32*v(kb5) + 64*v(kb6) + 128*v(kb7)) / {vdd}
 
-* ------------------------------------------------ BIT: latch stand-in
+* BIT STAND-IN
+* A flip-flop on STROBE takes the OR of the SEL lines of the one bits of
+* 0x4E35, so BIT changes at STROBE and holds like the latch.
 Apat [d_sel0 d_sel2 d_sel4 d_sel5 d_sel9 d_sel10 d_sel11 d_sel14] d_pat or8
 .model or8 d_or rise_delay = 2n fall_delay = 2n input_load = 1e-15
 Alat d_pat d_strobe null null d_bitq d_bitqn dff

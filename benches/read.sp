@@ -1,0 +1,114 @@
+puf16 read bench with the sequencer in d_cosim
+
+.include $ROOT/spice/puf16.sp
+
+.param tper = {fast_range ? 1u : 1/32768}
+.param ncyc = {fast_range ? 379 : 129}
+.param n2 = {ncyc + 12}
+.param tedge = 5n
+.param rdrv = 1k
+.csparam tper = {tper}
+.csparam ncyc = {ncyc}
+.csparam n2 = {n2}
+.csparam vhalf = {0.5*vdd}
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+VIB vib 0 {vdd}
+IIB vib ibias 100n
+RIB vib ibias 1G
+
+* BENCH INPUTS
+VCLK clk_src 0 PULSE(0 {vdd} {0.5*tper} {tedge} {tedge} {0.5*tper - tedge} {tper})
+RCLK clk_src clk {rdrv}
+VRST rst_src 0 PWL(0 0 {1.2*tper} 0 {1.2*tper + tedge} {vdd})
+RRST rst_src rst_n {rdrv}
+VSTART start_src 0 PWL(0 0
++ {3*tper} 0 {3*tper + tedge} {vdd} {4*tper} {vdd} {4*tper + tedge} 0
++ {n2*tper} 0 {n2*tper + tedge} {vdd} {(n2 + 1)*tper} {vdd} {(n2 + 1)*tper + tedge} 0)
+RSTART start_src start {rdrv}
+VRANGE range_src 0 {fast_range*vdd}
+RRANGE range_src range {rdrv}
+VKSEL ksel 0 0
+
+* BRIDGES
+.model a2d adc_bridge in_low = {0.5*vdd} in_high = {0.5*vdd} rise_delay = 2n fall_delay = 2n
+.model d2a dac_bridge out_low = 0 out_high = {vdd} out_undef = {0.5*vdd}
++ input_load = 1e-15 t_rise = 2n t_fall = 2n
+
+AIN [clk rst_n start range bit ksel] [d_clk d_rst_n d_start d_range d_bit d_ksel] a2d
+
+* SEQUENCER
+* d_cosim maps each vector most significant bit first.
+.model seq d_cosim simulation = "$ROOT/build/cosim/puf_seq_cosim.so" delay = 2n
+ASEQ [d_clk d_rst_n d_start d_range d_bit d_ksel]
++ [d_en d_rng d_split d_yrst d_comp d_strobe d_done d_busy
++ d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
++ d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
++ d_kb7 d_kb6 d_kb5 d_kb4 d_kb3 d_kb2 d_kb1 d_kb0] seq
+
+AOUT [d_en d_rng d_split d_yrst d_comp d_strobe d_done
++ d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
++ d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0]
++ [en_d rng_d split_d yrst_d comp_d strobe_d done
++ sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d
++ sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] d2a
+
+* CONTROL DRIVERS
+REN en_d en {rdrv}
+RRNG rng_d rng {rdrv}
+RSPLIT split_d split {rdrv}
+RYRST yrst_d yrst {rdrv}
+RCOMP comp_d comp {rdrv}
+RSTROBE strobe_d strobe {rdrv}
+RSEL0 sel0_d sel0 {rdrv}
+RSEL1 sel1_d sel1 {rdrv}
+RSEL2 sel2_d sel2 {rdrv}
+RSEL3 sel3_d sel3 {rdrv}
+RSEL4 sel4_d sel4 {rdrv}
+RSEL5 sel5_d sel5 {rdrv}
+RSEL6 sel6_d sel6 {rdrv}
+RSEL7 sel7_d sel7 {rdrv}
+RSEL8 sel8_d sel8 {rdrv}
+RSEL9 sel9_d sel9 {rdrv}
+RSEL10 sel10_d sel10 {rdrv}
+RSEL11 sel11_d sel11 {rdrv}
+RSEL12 sel12_d sel12 {rdrv}
+RSEL13 sel13_d sel13 {rdrv}
+RSEL14 sel14_d sel14 {rdrv}
+RSEL15 sel15_d sel15 {rdrv}
+
+* MACRO
+XDUT vdd 0 ibias en rng sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++ sel12 sel13 sel14 sel15 split yrst comp strobe bit puf16
+CBIT bit 0 2f
+
+.control
+set num_threads = 1
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+
+let tp = tper
+let tstop = (n2 + ncyc + 6) * tp
+let tstep = tp / 20
+let tmax = tp / 4
+save v(clk) v(start) v(done) v(en) v(strobe) v(bit) v(xdut.vy) v(xdut.voff) i(vdd) i(vib)
++ v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
++ v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
+tran $&tstep $&tstop 0 $&tmax
+
+let isupply = -(i(vdd) + i(vib))
+wrdata read.txt v(start) v(done) v(en)
++ v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
++ v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
++ v(bit) v(clk) isupply
+
+* VY - VOFF at the first STROBE
+let vdiff = v(xdut.vy) - v(xdut.voff)
+meas tran vdiff_first find vdiff when v(strobe) = $&vhalf rise = 1
+let vdiff_mv = vdiff_first * 1e3
+echo "vdiff_mv = $&vdiff_mv"
+.endc
+
+.end

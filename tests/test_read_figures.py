@@ -1,0 +1,275 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "benches", "read_figures.py")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import read_figures  # noqa: E402
+
+VDD = 1.8
+EDGE = 2e-9
+PERIOD = 1e-6
+COLUMNS = ["time", "v(start)", "v(done)", "v(en)"] + ["v(sel%d)" % k for k in range(16)] + ["v(bit)", "v(clk)",
+                                                                                           "isupply"]
+
+
+# SYNTHETIC READS
+def digital(changes, start_level=0.0):
+    """Points of a logic line whose vdd/2 crossings fall exactly at the given times."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for time, new in sorted(changes):
+        if new == level:
+            continue
+        points += [(time - EDGE / 2, level), (time + EDGE / 2, new)]
+        level = new
+    return points
+
+
+def sample(points, time):
+    if time <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def read_lines(t0, first_cycles, bit_cycles, key, bit_level=None, done=True, en_extra=0.0):
+    """Edges of one read that starts at the rising CLK edge t0, capture times and DONE time."""
+    bit_level = bit_level or {}
+    captures = [t0 + first_cycles * PERIOD]
+    for k in range(1, 16):
+        captures.append(captures[-1] + bit_cycles[k] * PERIOD)
+    sel, bit = [], []
+    for k, capture in enumerate(captures):
+        sel.append([(capture - 2 * PERIOD, VDD), (capture, 0.0)])
+        level = bit_level.get(k, VDD if key >> k & 1 else 0.0)
+        bit.append((capture - 0.5 * PERIOD, level))
+    t_end = captures[-1] + 10e-9
+    done_edges = [(t_end, VDD), (t_end + 3 * PERIOD, 0.0)] if done else []
+    en_edges = [(t0 + 5e-9, VDD), (t_end + en_extra, 0.0)]
+    return {"sel": sel, "bit": bit, "done": done_edges, "en": en_edges, "t_end": t_end, "captures": captures}
+
+
+def write_table(path, reads, i_read=2e-6, i_idle=10e-6):
+    """Write a wrdata-style table of the given reads (list of read_lines results with their t0)."""
+    start, done, en, bit = [], [], [], []
+    sel = [[] for _ in range(16)]
+    for t0, lines in reads:
+        start += [(t0 - 0.25 * PERIOD, VDD), (t0 + 0.75 * PERIOD, 0.0)]
+        done += lines["done"]
+        en += lines["en"]
+        bit += lines["bit"]
+        for k in range(16):
+            sel[k] += lines["sel"][k]
+    t_stop = reads[-1][1]["t_end"] + 6 * PERIOD
+    clock = []
+    n = 1
+    while n * PERIOD < t_stop:
+        clock += [(n * PERIOD, VDD), ((n + 0.5) * PERIOD, 0.0)]
+        n += 1
+    lines = {"start": digital(start), "done": digital(done), "en": digital(en), "bit": digital(bit),
+             "clk": digital(clock)}
+    for k in range(16):
+        lines["sel%d" % k] = digital(sel[k])
+    times = sorted({t for points in lines.values() for t, _ in points} | {t_stop} |
+                   {i * PERIOD / 4 for i in range(int(t_stop / PERIOD * 4))})
+
+    # supply: i_read for the first half of each read, twice that later, i_idle outside reads
+    spans = [(t0, lines_["t_end"]) for t0, lines_ in reads]
+
+    def supply(time):
+        for a, b in spans:
+            if a <= time <= b:
+                return i_read if time < (a + b) / 2 else 2 * i_read
+        return i_idle
+
+    spans_points = sorted({a for a, _ in spans} | {b for _, b in spans} | {(a + b) / 2 for a, b in spans})
+    times = sorted(set(times) | set(spans_points))
+    with open(path, "w") as handle:
+        handle.write(" ".join(COLUMNS) + "\n")
+        for time in times:
+            row = [time, sample(lines["start"], time), sample(lines["done"], time), sample(lines["en"], time)]
+            row += [sample(lines["sel%d" % k], time) for k in range(16)]
+            row += [sample(lines["bit"], time), sample(lines["clk"], time), supply(time)]
+            handle.write(" ".join("%.12e" % value for value in row) + "\n")
+    return path
+
+
+def figures(capsys, path, *extra):
+    code = read_figures.main([str(path), "--vdd", str(VDD), "--t-read-max-us", "500"] + list(extra))
+    out, err = capsys.readouterr()
+    values = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        values[name] = value
+    return code, values, err
+
+
+FAST_BITS = [49] + [22] * 15
+KEY = 0x4E35
+
+
+# KNOWN ANSWERS
+def test_fast_read(tmp_path, capsys):
+    t0 = 4 * PERIOD
+    read = read_lines(t0, 49, FAST_BITS, KEY)
+    path = write_table(tmp_path / "fast.txt", [(t0, read)], i_read=2e-6)
+    code, values, err = figures(capsys, path)
+    assert code == 0, err
+    assert float(values["t_read_us"]) == pytest.approx(379.01, abs=0.005)
+    assert float(values["t_bit_us"]) == pytest.approx(49.0, abs=0.005)
+    # 2 uA then 4 uA over equal halves, 10 uA idle outside the read
+    assert float(values["i_avg_ua"]) == pytest.approx(3.0, rel=1e-3)
+    assert values["read_errors"] == "0"
+    assert values["key1"] == "0x4E35"
+
+
+def test_later_bit_is_the_worst(tmp_path, capsys):
+    cycles = [9] + [8] * 15
+    cycles[7] = 12
+    t0 = 4 * PERIOD
+    read = read_lines(t0, 9, cycles, 0xA5C3)
+    path = write_table(tmp_path / "lp.txt", [(t0, read)])
+    code, values, err = figures(capsys, path)
+    assert code == 0, err
+    assert float(values["t_bit_us"]) == pytest.approx(12.0, abs=0.005)
+    assert float(values["t_read_us"]) == pytest.approx(133.01, abs=0.005)
+    assert values["key1"] == "0xA5C3"
+
+
+def test_supply_sign(tmp_path, capsys):
+    t0 = 4 * PERIOD
+    read = read_lines(t0, 49, FAST_BITS, KEY)
+    path = write_table(tmp_path / "sign.txt", [(t0, read)], i_read=-1e-6, i_idle=0.0)
+    code, values, err = figures(capsys, path)
+    assert code == 0, err
+    assert float(values["i_avg_ua"]) == pytest.approx(-1.5, rel=1e-3)
+
+
+def test_two_equal_reads(tmp_path, capsys):
+    t0, t1 = 4 * PERIOD, 400 * PERIOD
+    path = write_table(tmp_path / "two.txt", [(t0, read_lines(t0, 49, FAST_BITS, KEY)),
+                                             (t1, read_lines(t1, 49, FAST_BITS, KEY))])
+    code, values, err = figures(capsys, path, "--reads", "2")
+    assert code == 0, err
+    assert values["read_errors"] == "0"
+    assert values["reads"] == "2"
+    assert values["key2"] == "0x4E35"
+
+
+def test_start_during_read_is_ignored(tmp_path, capsys):
+    t0 = 4 * PERIOD
+    read = read_lines(t0, 49, FAST_BITS, KEY)
+    path = write_table(tmp_path / "ignored.txt", [(t0, read), (60 * PERIOD, read)])
+    code, values, err = figures(capsys, path)
+    assert code == 0, err
+    assert values["reads"] == "1"
+    assert float(values["t_read_us"]) == pytest.approx(379.01, abs=0.005)
+
+
+# READ ERRORS
+@pytest.mark.parametrize("case", ["no_done", "half_bit", "en_after_done", "second_differs"])
+def test_one_read_error(tmp_path, capsys, case):
+    t0, t1 = 4 * PERIOD, 400 * PERIOD
+    if case == "no_done":
+        reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY, done=False))]
+    elif case == "half_bit":
+        reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY, bit_level={5: 0.5 * VDD}))]
+    elif case == "en_after_done":
+        reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY, en_extra=5 * PERIOD))]
+    else:
+        reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY)), (t1, read_lines(t1, 49, FAST_BITS, KEY ^ 0x0100))]
+    path = write_table(tmp_path / (case + ".txt"), reads)
+    code, values, err = figures(capsys, path)
+    assert code == 0, err
+    assert values["read_errors"] == "1", err
+
+
+def test_late_done(tmp_path, capsys):
+    t0 = 4 * PERIOD
+    path = write_table(tmp_path / "late.txt", [(t0, read_lines(t0, 49, FAST_BITS, KEY))])
+    code = read_figures.main([str(path), "--vdd", str(VDD), "--t-read-max-us", "370"])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    assert "read_errors = 1" in out
+
+
+# BROKEN INPUTS
+def run_script(path, *extra):
+    return subprocess.run([sys.executable, SCRIPT, str(path), "--vdd", "1.8", "--range", "fast"] + list(extra),
+                          capture_output=True, text=True, timeout=60)
+
+
+def good_table(tmp_path):
+    t0 = 4 * PERIOD
+    return write_table(tmp_path / "good.txt", [(t0, read_lines(t0, 49, FAST_BITS, KEY))])
+
+
+def test_script_runs(tmp_path):
+    done = run_script(good_table(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert "t_read_us = 379.01" in done.stdout
+
+
+def test_missing_file(tmp_path):
+    done = run_script(tmp_path / "absent.txt")
+    assert done.returncode == 2
+    assert done.stdout == ""
+
+
+def test_missing_column(tmp_path):
+    path = good_table(tmp_path)
+    text = open(path).read().replace("v(bit)", "v(bot)", 1)
+    open(path, "w").write(text)
+    done = run_script(path)
+    assert done.returncode == 2
+    assert "bit" in done.stderr
+
+
+@pytest.mark.parametrize("damage", ["short", "word", "backwards"])
+def test_garbled_line(tmp_path, damage):
+    path = good_table(tmp_path)
+    lines = open(path).read().splitlines()
+    row = 40
+    fields = lines[row].split()
+    if damage == "short":
+        lines[row] = " ".join(fields[:-1])
+    elif damage == "word":
+        fields[3] = "1.8OO"
+        lines[row] = " ".join(fields)
+    else:
+        fields[0] = "%.12e" % (float(lines[row - 2].split()[0]) - 1e-9)
+        lines[row] = " ".join(fields)
+    open(path, "w").write("\n".join(lines) + "\n")
+    done = run_script(path)
+    assert done.returncode == 2
+    assert done.stdout == ""
+
+
+
+
+# SIGNOFF ENVIRONMENT
+@pytest.mark.parametrize("fast_range, errors", [("1", "1"), ("0", "0"), ("1.0", "1"), ("0.0", "0")])
+def test_range_from_environment(tmp_path, fast_range, errors):
+    # a 450 us read is late for the fast range only
+    t0 = 4 * PERIOD
+    slow = [49] + [26] * 15
+    write_table(tmp_path / "read.txt", [(t0, read_lines(t0, 49, slow, KEY))])
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_FAST_RANGE=fast_range)
+    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, timeout=60, env=environment)
+    assert done.returncode == 0, done.stderr
+    assert "t_read_us = 439.01" in done.stdout
+    assert "read_errors = %s" % errors in done.stdout
+
+
+def test_bad_range_in_environment(tmp_path):
+    environment = dict(os.environ, SIGNOFF_FAST_RANGE="0.5")
+    done = subprocess.run([sys.executable, SCRIPT, str(good_table(tmp_path)), "--vdd", "1.8"],
+                          capture_output=True, text=True, timeout=60, env=environment)
+    assert done.returncode == 2
