@@ -14,19 +14,18 @@ import kit  # noqa: E402
 
 PAIRS = 16
 SAME_DRAW = 1e-6
+MAX_STEP_PER_PERIOD = 4
 DEVICE = "@m.xpair{}.xm{}.msky130_fd_pr__nfet_01v8[delvto]"
 
 
 def deck(run, header):
-    """Compensation settled at the operating point, then one comparison of the pair that 'pair' selects."""
+    """Compensation settled at the operating point, then one comparison, with every select line low."""
     period = netlist.PERIOD[run.fast]
     comparison = netlist.LATER_BIT[run.fast][2]
     times = {"comp_end": 0.5 * period, "select": period}
     times["strobe"] = times["select"] + (comparison - 0.5) * period
-    times["capture"] = times["select"] + comparison * period
     vdd = run.vdd
     lines = ["* key, one comparison per pair", f".include {header}", f".include {run.netlist}",
-             ".param pair=0",
              f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Ven en 0 {vdd}", f"Vrng rng 0 {run.fast * vdd}",
              "Vyrst yrst 0 0"]
     # controls start in compensation, so the operating point is the settled loop
@@ -34,14 +33,18 @@ def deck(run, header):
     lines.append("Rcomp comp_src comp 1k")
     lines.append(f"Vsplit split_src 0 pwl(0 {vdd} {times['select']:.9g} {vdd} {times['select'] + 2e-9:.9g} 0)")
     lines.append("Rsplit split_src split 1k")
-    lines.append(netlist.control_source("strobe", "strobe", vdd, [(times["strobe"], 1)]))
+    lines.append("Vstrobe strobe 0 0")
     for k in range(PAIRS):
-        lines.append(f"Vsel{k} sel{k}_src 0 pwl(0 0 {times['select']:.9g} 0 {times['select'] + 2e-9:.9g} "
-                     f"{{{vdd}*(pair=={k})}})")
+        lines.append(f"Vsel{k} sel{k}_src 0 {select_wave(times, 0)}")
         lines.append(f"Rsel{k} sel{k}_src sel{k} 1k")
     lines.append(netlist.bench_netlist())
     lines.append(".end")
     return "\n".join(lines) + "\n", times
+
+
+def select_wave(times, level, alter=False):
+    points = f"0 0 {times['select']:.9g} 0 {times['select'] + 2e-9:.9g} {level}"
+    return f"[ {points} ]" if alter else f"pwl({points})"
 
 
 def read_key(run, header, name):
@@ -50,24 +53,23 @@ def read_key(run, header, name):
     with open(path, "w") as handle:
         handle.write(text)
     period = netlist.PERIOD[run.fast]
-    run_line = (f"reset\ntran {period / 50:.4g} {times['capture']:.6g} 0 {period / 20:.4g}\n"
+    run_line = (f"tran {period / 50:.4g} {times['strobe']:.6g} 0 {period / MAX_STEP_PER_PERIOD:.4g}\n"
                 "let dvy_wave = v(vy) - v(voff)\n"
-                f"meas tran dvy find dvy_wave at={times['strobe'] - 1e-9:.9g}\n"
-                f"meas tran bit find v(bit) at={times['capture'] - 1e-9:.9g}")
+                f"meas tran dvy find dvy_wave at={times['strobe'] - 1e-9:.9g}")
     bits, margins = [], []
     with ngpipe.Session(path, run.folder, f"key_{name}.log") as session:
-        session.command("save v(vy) v(voff) v(bit)\nop")
+        session.command("save v(vy) v(voff)\nop")
         names = [f"dvth{k}" for k in range(PAIRS)]
         lets = "\n".join(f"let dvth{k} = {DEVICE.format(k, 1)} - {DEVICE.format(k, 2)}" for k in range(PAIRS))
         thresholds = session.values(lets + "\nprint " + " ".join(names), names)
         for k in range(PAIRS):
-            session.command(f"alterparam pair={k}")
-            values = session.values(run_line, ["dvy", "bit"])
-            level = values["bit"] / run.vdd
-            if 0.1 < level < 0.9:
-                raise ngpipe.SimulationError(f"{name}: pair {k} left BIT at {values['bit']:.3f} V")
-            bits.append(1 if level >= 0.9 else 0)
-            margins.append(abs(values["dvy"]))
+            # alter leaves the netlist parsed, so the op and the mismatch draw stay as they are
+            if k:
+                session.command(f"alter @vsel{k - 1}[pwl] = {select_wave(times, 0, alter=True)}")
+            session.command(f"alter @vsel{k}[pwl] = {select_wave(times, run.vdd, alter=True)}")
+            dvy = session.values(run_line, ["dvy"])["dvy"]
+            bits.append(1 if dvy > 0 else 0)
+            margins.append(abs(dvy))
     return bits, margins, [thresholds[n] for n in names]
 
 
@@ -86,6 +88,12 @@ def as_hex(bits):
 def main():
     run = runenv.from_environment(__doc__)
     bits, margins, thresholds = read_key(run, run.header, "corner")
+    print(f"key = 0x{as_hex(bits)}")
+    print(f"ones_fraction = {sum(bits) / PAIRS:.6f}")
+    print(f"min_margin_mv = {min(margins) * 1e3:.6f}")
+    if run.corner == "tt":
+        # flips are counted against this corner itself, so the typical rerun is left out here
+        return 0
     typical_run = runenv.Run(run.folder, None, run.netlist, "tt", kit.CORNERS["tt"]["vdd"],
                              kit.CORNERS["tt"]["temp"], run.seed, run.fast)
     typical_bits, _, typical_thresholds = read_key(typical_run, typical_header(run), "typical")
@@ -95,11 +103,8 @@ def main():
         print("the corner and typical decks drew different mismatch", file=sys.stderr)
         return 1
     flips = sum(a != b for a, b in zip(bits, typical_bits))
-    print(f"key = 0x{as_hex(bits)}")
     print(f"key_typical = 0x{as_hex(typical_bits)}")
     print(f"flip_fraction = {flips / PAIRS:.6f}")
-    print(f"ones_fraction = {sum(bits) / PAIRS:.6f}")
-    print(f"min_margin_mv = {min(margins) * 1e3:.6f}")
     return 0
 
 

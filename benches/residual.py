@@ -18,6 +18,7 @@ STEP = 0.5e-3
 TOLERANCE = 2e-6
 MAX_EVALUATIONS = 16
 SAME_DRAW = 1e-6
+MAX_STEP_PER_PERIOD = 4
 PAIR = "xpair0.xm{}.msky130_fd_pr__nfet_01v8"
 
 
@@ -31,10 +32,9 @@ def deck(run, crossed):
         return [vdd_node, vss, "gp0", "gn0", tail] + drains + [select]
 
     lines = [f"* residual offset, pair 0 drains {'crossed' if crossed else 'straight'}", run.preamble(),
-             ".param vd=0",
              f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Vrng rng 0 {run.fast * vdd}",
              "* pair 0 gates on VCM plus and minus half the searched differential",
-             "Vgp gp0_src vcm {vd/2}", "Rgp gp0_src gp0 10k", "Vgn gn0_src vcm {-vd/2}", "Rgn gn0_src gn0 10k"]
+             "Vgp gp0_src vcm 0", "Rgp gp0_src gp0 10k", "Vgn gn0_src vcm 0", "Rgn gn0_src gn0 10k"]
     lines.append(netlist.control_source("en", "en", vdd, [(times["en"], 1)]))
     lines.append(netlist.control_source("yrst", "yrst", vdd, [(times["en"], 1), (times["yrst_end"], 0)]))
     lines.append(netlist.control_source("comp", "comp", vdd, [(times["en"], 1), (times["comp_end"], 0)]))
@@ -56,13 +56,13 @@ def search(run, crossed, start=None):
         handle.write(text)
     period = times["period"]
     at = times["strobe"] - 1e-9
-    run_line = (f"reset\ntran {period / 50:.4g} {at + 2e-9:.6g} 0 {period / 20:.4g}\n"
+    run_line = (f"tran {period / 50:.4g} {at + 2e-9:.6g} 0 {period / MAX_STEP_PER_PERIOD:.4g}\n"
                 f"let dvy = v(vy) - v(voff)\nmeas tran dvy_at find dvy at={at:.9g}")
     with ngpipe.Session(path, run.folder, f"residual_{name}.log") as session:
         session.command("set numdgt=12\nsave v(vy) v(voff)")
 
         def evaluate(vd):
-            session.command(f"alterparam vd={vd:.9g}")
+            session.command(f"alter vgp = {vd / 2:.12g}\nalter vgn = {-vd / 2:.12g}")
             return session.values(run_line, ["dvy_at"])["dvy_at"]
 
         # the drawn threshold shifts, free of the operating point

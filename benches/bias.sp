@@ -1,0 +1,109 @@
+puf_bias start-up from EN into the macro's own loads
+
+.param ten=5u
+.param tstop={fast_range > 0.5 ? 70u : 320u}
+.param rng_level={fast_range * vdd}
+.csparam tstop={tstop}
+
+* SUPPLY
+* VDD ramps from zero with every node at 0 V, and EN rises once the supply is up
+Vdd vdd_src 0 pwl(0 0 1u {vdd})
+Rdd vdd_src vdd 1
+Vmbdd vdd vdd_bias 0
+Vmcdd vdd vdd_core 0
+
+* REFERENCE CURRENT
+Iref vdd ibias_src 100n
+Rref vdd ibias_src 1G
+Cref ibias_src 0 0.5p
+Rrefw ibias_src ibias 1k
+
+* CONTROLS
+Ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
+Ren en_src en 1k
+Vrng rng_src 0 {rng_level}
+Rrng rng_src rng 1k
+* the first bit's reset starts with EN, with VY and VOFF held at VREF
+Vsplit split_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
+Rsplit split_src split 1k
+Vcomp comp_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
+Rcomp comp_src comp 1k
+Vyrst yrst_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
+Ryrst yrst_src yrst 1k
+Vstrobe strobe 0 0
+Vsel sel 0 0
+
+* LOAD METERS
+Vmtail tail_bias tail 0
+Vmcss vss_core 0 0
+Vmlss vss_latch 0 0
+
+* MACRO
+XBIAS vdd_bias 0 ibias en rng tail_bias vcm vbs vref vbp vbpc vbnc vbn puf_bias
+XPAIR0 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR1 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR2 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR3 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR4 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR5 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR6 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR7 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR8 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR9 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR10 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR11 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR12 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR13 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR14 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XPAIR15 vdd 0 vcm vcm tail x1 x2 sel puf_pair
+XCORE vdd_core vss_core tail x1 x2 vy voff vref vbs vbp vbpc vbnc vbn split yrst comp rng puf_core
+XLATCH vdd vss_latch vy voff strobe rng vbn bit puf_latch
+
+* trapezoidal integration rings point to point on the current meters, so gear is used
+.option method=gear
+.tran 20n {tstop} 0 {tstop/2000} uic
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save time v(en) v(vref) v(tail) v(vcm) v(vbs) v(vbp) v(vbpc) v(vbnc) v(vbn) v(x1) v(x2) v(xcore.nb1) v(xcore.nb2) v(vy) i(vmtail) i(vmcdd) i(vmcss) i(vmlss) i(vmbdd) i(vdd)
+run
+wrdata bias_settle.txt v(en) i(vmtail) i(vmcdd) i(vmcss) i(vmlss) v(vref)
+
+let last = length(time) - 1
+let tail_v = v(tail)[last]
+let vcm_v = v(vcm)[last]
+let vbs_v = v(vbs)[last]
+let vref_v = v(vref)[last]
+let vbp_v = v(vbp)[last]
+let vbpc_v = v(vbpc)[last]
+let vbnc_v = v(vbnc)[last]
+let vbn_v = v(vbn)[last]
+let x1_v = v(x1)[last]
+let x2_v = v(x2)[last]
+let mirror_drain_v = v(xcore.nb1)[last]
+let vy_v = v(vy)[last]
+let i_tail_na = 1e9 * i(vmtail)[last]
+let i_core_na = 1e9 * i(vmcdd)[last]
+let i_bias_na = 1e9 * i(vmbdd)[last]
+let i_supply_na = -1e9 * i(vdd)[last]
+echo "tail_v = $&tail_v"
+echo "vcm_v = $&vcm_v"
+echo "vbs_v = $&vbs_v"
+echo "vref_v = $&vref_v"
+echo "vbp_v = $&vbp_v"
+echo "vbpc_v = $&vbpc_v"
+echo "vbnc_v = $&vbnc_v"
+echo "vbn_v = $&vbn_v"
+echo "x1_v = $&x1_v"
+echo "x2_v = $&x2_v"
+echo "mirror_drain_v = $&mirror_drain_v"
+echo "vy_v = $&vy_v"
+echo "i_tail_na = $&i_tail_na"
+echo "i_core_na = $&i_core_na"
+echo "i_bias_na = $&i_bias_na"
+echo "i_supply_na = $&i_supply_na"
+.endc
+
+.end

@@ -1,0 +1,149 @@
+.subckt puf_bias VDD VSS IBIAS EN RNG TAIL VCM VBS VREF VBP VBPC VBNC VBN
+
+* CONTROL INVERTERS
+XIENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XIENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XIENIP ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XIENIN ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XIRNGP RNGB RNG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XIRNGN RNGB RNG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XIRNGIP RNGI RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XIRNGIN RNGI RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* REFERENCE INPUT
+* IBIAS always flows through this stack, so the reference is ready when EN rises and the bench source never loses its load
+XNF0 IBIAS IBIAS VBNI VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ level shift for the VBN follower, 100 nA at gm/ID 22
+XNI1 VBNI VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit at gm/ID 17
+XNI2 VBNI VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit at gm/ID 17
+
+* VBN FOLLOWER
+XTGNN VGNS ENI IBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
+XTGNP VGNS ENB IBIAS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
+XCGN VGNS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower off while EN is low
+XNF VDD VGNS VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of XNF0 at 50 nA, charges the VBN line at large VGS
+XNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit, same density as XNI1
+XCVBN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+
+* RANGE GATE LINE
+XTVBNRN VBNR RNGI VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
+XTVBNRP VBNR RNGB VBN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
+XCVBNR VBNR RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp in LP
+
+* TAIL SINK
+XT0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit, saturated from 0.1 V
+* the nine range units are separate devices because a 3.78 um wide one carries 23 to 52 percent more than nine narrow ones
+XT1 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ range unit, as XT0
+XT2 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT4 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT5 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT6 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT7 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT8 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT9 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VBNC
+XPNC0 PNC0 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 50 nA, two thirds of the VBP unit
+XPNC1 VBNC VBPC PNC0 VDD sky130_fd_pr__pfet_01v8 w=0.67 l=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ cascode at the core's density
+XDNCA VBNC VBNC DNC1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA on L 64 at gm/ID 7, VGS one mirror VDS above the cascode's, L 16 sections because the ss model rejects 0.42 x 20
+XDNCB DNC1 VBNC DNC2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDNCC DNC2 VBNC DNC3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDNCD DNC3 VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCVBNC VBNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+
+* VBP
+* the sink cascodes take their gate from VBN, not VBNC, because VBNC needs VBP first and neither line would start
+XPD0 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 75 nA unit of the folded source at gm/ID 8.5
+XPD1 VBPX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six more units drive the fast range's gate load
+XPD2 VBPX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD3 VBPX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD4 VBPX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD5 VBPX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD6 VBPX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPD1 VBPX RNGI VBP VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nfet because VBP is near VSS at ss_cold
+XKP0 KP0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 75 nA at the VBN density
+XKC0 VBP VBN KP0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.63 l=2 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ low-threshold cascode on VBN leaves XKP0 0.1 V
+XKP1 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 75 nA for each extra unit, written out as XKP0
+XKP2 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XKP3 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XKP4 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XKP5 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XKP6 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XKC1 VBP VBNR KP1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.78 l=2 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ as XKC0, six units
+XCVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+
+* VBPC
+XDPCA VBPC VBPC DPC1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA on L 40 at gm/ID 6, VSG one source VSD above the cascode's, W 0.5 keeps its own gate load small
+XDPCB DPC1 VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit, no cascode because VBPC is 0.3 V at ss_cold
+XCVBPC VBPC ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+
+* REPLICA TAIL
+XTRF VDD VBNC TR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ core cascode at 25 nA, holds TR one mirror VDS above VSS
+XTRS TR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 100 nA, takes the three replicas and the follower
+
+* VCM
+XPCMA PCM1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 25 nA, a third of the VBP unit as L 40 in two sections
+XPCMB VCM VBP PCM1 VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+XMR VCM VCM TR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pair device at I_T/2 of a unit
+XCVCM VCM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+
+* VBS
+* the splitter's 3.6 pF gate line is driven by a follower, whose twin sits on top of the replica
+XPBSA PBS1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 25 nA, a third of the VBP unit as L 40 in two sections
+XPBSB VBSG VBP PBS1 VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+XSF0 VBSG VBSG VBSI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 nA at gm/ID 26, low VGS keeps XPBS saturated
+XSRA VBSI VBSI SR1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ splitter unit at 25 nA
+XSRB SR1 VBSI SR2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSRC SR2 VBSI SR3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSRD SR3 VBSI TR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTGSN VBSGS ENI VBSG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
+XTGSP VBSGS ENB VBSG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
+XCGS VBSGS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower off while EN is low
+XSF VDD VBSGS VBS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of XSF0
+XSOA VBS VBS SO1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ splitter unit at 25 nA, the follower's load
+XSOB SO1 VBS SO2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSOC SO2 VBS SO3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSOD SO3 VBS TR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCVBS VBS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+
+* VREF
+* two equal diode stacks, each in its own well, halve the supply at every corner
+XSRT0 VRT0 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leg switch
+XRTA VRT0 VREF RT1 VRT0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 25 nA leg at tt, L 80 as four sections
+XRTB RT1 VREF RT2 VRT0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTC RT2 VREF RT3 VRT0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTD RT3 VREF VREF VRT0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBA VREF VRB0 RB1 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the upper stack
+XRBB RB1 VRB0 RB2 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBC RB2 VRB0 RB3 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRBD RB3 VRB0 VRB0 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSRB0 VRB0 ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leg switch
+XSRT1 VRT1M RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, range
+XSRT2 VRT1 ENB VRT1M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, enable
+XRTXA VRT1 VREF RTX1 VRT1 sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine legs for the fast range
+XRTXB RTX1 VREF RTX2 VRT1 sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
+XRTXC RTX2 VREF RTX3 VRT1 sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
+XRTXD RTX3 VREF VREF VRT1 sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
+XRBXA VREF VRB1 RBX1 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ equal to the upper stack
+XRBXB RBX1 VRB1 RBX2 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
+XRBXC RBX2 VRB1 RBX3 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
+XRBXD RBX3 VRB1 VRB1 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
+XSRB1 VRB1 ENI VRB1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, enable
+XSRB2 VRB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, range
+* equal halves to both rails hold VREF near mid-supply while the legs are off
+XCRT VREF VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, the VY reset step stays near 11 mV
+XCRB VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, the VY reset step stays near 11 mV
+
+* ESTIMATED WIRE LOADS
+CWTAIL TAIL VSS 10f
+CWVCM VCM VSS 20f
+CWVBS VBS VSS 10f
+CWVREF VREF VSS 10f
+CWVBP VBP VSS 10f
+CWVBPC VBPC VSS 10f
+CWVBNC VBNC VSS 10f
+CWVBN VBN VSS 10f
+CWTR TR VSS 3f
+
+.ends puf_bias
