@@ -38,6 +38,10 @@ XPAIR15 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XCORE vdd 0 tail x1 x2 vy voff vref_core vbs vbp vbpc vbnc vbn split yrst comp rng puf_core
 XLATCH vdd 0 vy voff strobe rng vbn bit puf_latch
 
+* LOOP BALANCE
+* Newton starts at the balance point, so a loop turned positive is measured there and not at a rail
+.nodeset v(vy)={vdd/2} v(voff)={vdd/2}
+
 .control
 set wr_vecnames
 set wr_singlescale
