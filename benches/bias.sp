@@ -6,8 +6,11 @@ puf_bias start-up from EN into the macro's own loads
 .csparam tstop={tstop}
 
 * SUPPLY
-* VDD ramps from zero with every node at 0 V, and EN rises once the supply is up
-Vdd vdd_src 0 pwl(0 0 1u {vdd})
+* VDD ramps from zero with every node at 0 V, and EN rises once the supply is up.
+* The ramp is written in 10 ns points so that the solver steps finely through it. In long steps gear holds
+* the symmetric SR latch of puf_latch at its balance point, where it draws 68 uA until the end of the run.
+Vdd vdd_src 0 pwl(0 0 10n {0.1*vdd} 20n {0.2*vdd} 30n {0.3*vdd} 40n {0.4*vdd} 50n {0.5*vdd}
++ 60n {0.6*vdd} 70n {0.7*vdd} 80n {0.8*vdd} 90n {0.9*vdd} 100n {vdd})
 Rdd vdd_src vdd 1
 Vmbdd vdd vdd_bias 0
 Vmcdd vdd vdd_core 0

@@ -39,8 +39,10 @@ XCORE vdd 0 tail x1 x2 vy voff vref_core vbs vbp vbpc vbnc vbn split yrst comp r
 XLATCH vdd 0 vy voff strobe rng vbn bit puf_latch
 
 * LOOP BALANCE
-* Newton starts at the balance point, so a loop turned positive is measured there and not at a rail
-.nodeset v(vy)={vdd/2} v(voff)={vdd/2}
+* Newton starts near the balance point, so a loop turned positive is measured there and not at a rail:
+* VY and VOFF at mid-supply, the folding nodes one PMOS source drop below VDD, the mirror at its tt levels
+.nodeset v(vy)={vdd/2} v(voff)={vdd/2} v(x1)={vdd-0.27} v(x2)={vdd-0.27}
++ v(xcore.sd1)={vdd-0.27} v(xcore.sd2)={vdd-0.27} v(xcore.nb1)=0.24 v(xcore.nb2)=0.24 v(xcore.mir)=0.65
 
 .control
 set wr_vecnames

@@ -80,7 +80,7 @@ XCVBPC VBPC ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * REPLICA TAIL
 XTRF VDD VBNC TR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ core cascode at 25 nA, holds TR one mirror VDS above VSS
-XTRS TR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 100 nA, takes the three replicas and the follower
+XTRS TR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 75 nA at the VBN density, takes the splitter and pair replicas and XTRF's 25 nA
 
 * VCM
 XPCMA PCM1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 25 nA, a third of the VBP unit as L 40 in two sections
@@ -92,7 +92,7 @@ XCVCM VCM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * the splitter's 3.6 pF gate line is driven by a follower, whose twin sits on top of the replica
 XPBSA PBS1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 25 nA, a third of the VBP unit as L 40 in two sections
 XPBSB VBSG VBP PBS1 VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
-XSF0 VBSG VBSG VBSI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 nA at gm/ID 26, low VGS keeps XPBS saturated
+XSF0 VBSG VBSG VBSI VBSI sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 nA at gm/ID 26, own p-well in deep n-well, body on source because on VSS its VGS of 0.52 V puts XPBS in triode
 XSRA VBSI VBSI SR1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ splitter unit at 25 nA
 XSRB SR1 VBSI SR2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSRC SR2 VBSI SR3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -100,11 +100,9 @@ XSRD SR3 VBSI TR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 XTGSN VBSGS ENI VBSG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
 XTGSP VBSGS ENB VBSG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
 XCGS VBSGS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower off while EN is low
-XSF VDD VBSGS VBS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of XSF0
-XSOA VBS VBS SO1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ splitter unit at 25 nA, the follower's load
-XSOB SO1 VBS SO2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSOC SO2 VBS SO3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSOD SO3 VBS TR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSF VDD VBSGS VBS VBS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XSF0 at twice its current, same VGS, body on source in its own p-well as well
+* the follower's load is a VBN unit, so its current does not depend on TR
+XSOL VBS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit, the follower's load
 XCVBS VBS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
 
 * VREF
@@ -131,6 +129,33 @@ XRBXC RBX2 VRB1 RBX3 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.
 XRBXD RBX3 VRB1 VRB1 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
 XSRB1 VRB1 ENI VRB1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, enable
 XSRB2 VRB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, range
+* START-UP BOOST
+* For about 15 us after EN, a timer on the always-on reference keeps two stacks of thirty legs on VREF.
+* They hold the same half of the supply, and without them one leg took 102 us at ss_cold and ten legs 21 us.
+XTDP TD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the timer at VDD while EN is low
+XTDS TD ENI TDM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the timer with EN
+XTDN TDM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA unit on the reference diode, valid before EN
+XCTD TD VSS sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ 0.83 pF, half the supply in 15 us at 50 nA
+XTDIP TDB TD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 limits the crowbar current while TD passes the threshold
+XTDIN TDB TD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 limits the crowbar current while TD passes the threshold
+XTDHP TDH TDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XTDHN TDH TDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XBSP1 BOOSTB ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of EN and the running timer
+XBSP2 BOOSTB TDH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND of EN and the running timer
+XBSN1 BOOSTB ENI BSM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XBSN2 BSM TDH VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+XBIP BOOST BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
+XBIN BOOST BOOSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XSBT VBT0 BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ thirty-leg switch
+XRBTA VBT0 VREF RBT1 VBT0 sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8 $ thirty legs, L 80 as four sections like the range legs
+XRBTB RBT1 VREF RBT2 VBT0 sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
+XRBTC RBT2 VREF RBT3 VBT0 sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
+XRBTD RBT3 VREF VREF VBT0 sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
+XRBBA VREF VBB0 RBB1 VREF sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8 $ equal to the upper stack
+XRBBB RBB1 VBB0 RBB2 VREF sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
+XRBBC RBB2 VBB0 RBB3 VREF sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
+XRBBD RBB3 VBB0 VBB0 VREF sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
+XSBB VBB0 BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ thirty-leg switch
 * equal halves to both rails hold VREF near mid-supply while the legs are off
 XCRT VREF VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, the VY reset step stays near 11 mV
 XCRB VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, the VY reset step stays near 11 mV
@@ -145,5 +170,6 @@ CWVBPC VBPC VSS 10f
 CWVBNC VBNC VSS 10f
 CWVBN VBN VSS 10f
 CWTR TR VSS 3f
+CWTD TD VSS 3f
 
 .ends puf_bias

@@ -32,9 +32,15 @@ XCMIRS MIRS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XTVBNSN VBNS RNG VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
 XTVBNSP VBNS RNGB VBN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
 XCVBNS VBNS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp to VSS in LP
+* VBS sits near 1.1 V, where the core-threshold pair barely conducts at 1.62 V, so this switch is low-threshold
+XTVBSSN VBSS RNG VBS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
+XTVBSSP VBSS RNGB VBS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate line only, carries VBS at ss_cold, shortest L of the lvt pfet
+XCVBSS VBSS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp to VSS in LP
 
 * SPLITTER
 * the nine fast units are drawn as one device nine units wide, which keeps the unit's density and mismatch per area
+* Their gates are on the switched line VBSS. On VBS in LP, their channels with open drains held 6 pF on TAIL,
+* and the 50 nA sink took 90 us to remove the charge that the rising VBS put there at start-up.
 XSP1A SD1 VBS SP1_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 25 nA a side, WL 40 um2 for split mismatch, L 80 as four sections
 XSP1B SP1_1 VBS SP1_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSP1C SP1_2 VBS SP1_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -43,14 +49,14 @@ XSP2A SD2 VBS SP2_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=
 XSP2B SP2_1 VBS SP2_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSP2C SP2_2 VBS SP2_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSP2D SP2_3 VBS TAIL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSP1XA SD1X VBS SP1X_1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nine units, L 80 as four sections
-XSP1XB SP1X_1 VBS SP1X_2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XSP1XC SP1X_2 VBS SP1X_3 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XSP1XD SP1X_3 VBS TAIL VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XSP2XA SD2X VBS SP2X_1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nine units, L 80 as four sections
-XSP2XB SP2X_1 VBS SP2X_2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XSP2XC SP2X_2 VBS SP2X_3 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XSP2XD SP2X_3 VBS TAIL VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP1XA SD1X VBSS SP1X_1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nine units, L 80 as four sections
+XSP1XB SP1X_1 VBSS SP1X_2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP1XC SP1X_2 VBSS SP1X_3 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP1XD SP1X_3 VBSS TAIL VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP2XA SD2X VBSS SP2X_1 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ nine units, L 80 as four sections
+XSP2XB SP2X_1 VBSS SP2X_2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP2XC SP2X_2 VBSS SP2X_3 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XSP2XD SP2X_3 VBSS TAIL VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XSS1 X1 SPLITB SD1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch, 25 nA
 XSS2 X2 SPLITB SD2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch, 25 nA
 XSS1X X1 SPLITRB SD1X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drain switch, 225 nA
