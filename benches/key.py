@@ -25,7 +25,7 @@ def deck(run, header):
     times = {"comp_end": 0.5 * period, "select": period}
     times["strobe"] = times["select"] + (comparison - 0.5) * period
     vdd = run.vdd
-    lines = ["* key, one comparison per pair", f".include {header}", f".include {run.netlist}",
+    lines = ["* key, one comparison per pair", f".include {header}", run.cells().rstrip("\n"),
              f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Ven en 0 {vdd}", f"Vrng rng 0 {run.fast * vdd}",
              "Vyrst yrst 0 0"]
     # controls start in compensation, so the operating point is the settled loop
@@ -88,7 +88,8 @@ def as_hex(bits):
 def main():
     run = runenv.from_environment(__doc__)
     bits, margins, thresholds = read_key(run, run.header, "corner")
-    print(f"key = 0x{as_hex(bits)}")
+    print(f"# key 0x{as_hex(bits)}")
+    print(f"key = {int(as_hex(bits), 16)}")
     print(f"ones_fraction = {sum(bits) / PAIRS:.6f}")
     print(f"min_margin_mv = {min(margins) * 1e3:.6f}")
     if run.corner == "tt":
@@ -103,7 +104,8 @@ def main():
         print("the corner and typical decks drew different mismatch", file=sys.stderr)
         return 1
     flips = sum(a != b for a, b in zip(bits, typical_bits))
-    print(f"key_typical = 0x{as_hex(typical_bits)}")
+    print(f"# key_typical 0x{as_hex(typical_bits)}")
+    print(f"key_typical = {int(as_hex(typical_bits), 16)}")
     print(f"flip_fraction = {flips / PAIRS:.6f}")
     return 0
 

@@ -8,14 +8,15 @@ class MeasureError(RuntimeError):
     pass
 
 
-def find_crossing(function, start, step, increasing, tolerance, max_evaluations):
+def find_crossing(function, start, step, increasing, tolerance, max_evaluations, value_tolerance=0.0):
     """Input at which a monotonic, possibly saturating function crosses zero.
 
     The search steps away from START (doubling) until the sign changes, then
-    narrows the bracket by Illinois false position.
+    narrows the bracket by Illinois false position. It stops when the bracket is
+    narrower than TOLERANCE, or at a point whose value is within VALUE_TOLERANCE of zero.
     """
-    if step <= 0 or tolerance <= 0 or max_evaluations < 2:
-        raise ValueError("step, tolerance and max_evaluations must be positive")
+    if step <= 0 or tolerance <= 0 or max_evaluations < 2 or value_tolerance < 0:
+        raise ValueError("step, tolerance and max_evaluations must be positive, value_tolerance not negative")
     slope = 1.0 if increasing else -1.0
     history = []
 
@@ -50,7 +51,7 @@ def find_crossing(function, start, step, increasing, tolerance, max_evaluations)
     while abs(b_x - a_x) > tolerance:
         x = b_x - b_y * (b_x - a_x) / (b_y - a_y)
         y = evaluate(x)
-        if y == 0.0:
+        if abs(y) <= value_tolerance:
             return x, history
         if (y > 0) == (b_y > 0):
             b_x, b_y = x, y

@@ -16,6 +16,7 @@ import runenv  # noqa: E402
 
 STEP = 0.5e-3
 TOLERANCE = 2e-6
+VALUE_TOLERANCE = 1e-3
 MAX_EVALUATIONS = 16
 SAME_DRAW = 1e-6
 MAX_STEP_PER_PERIOD = 4
@@ -71,6 +72,7 @@ def search(run, crossed, start=None):
                                    "print dvth", ["dvth"])["dvth"]
         root, history = measure.find_crossing(evaluate, threshold if start is None else start, STEP,
                                               increasing=not crossed, tolerance=TOLERANCE,
+                                              value_tolerance=VALUE_TOLERANCE,
                                               max_evaluations=MAX_EVALUATIONS)
     print(f"# {name}: {len(history)} transients, root {root * 1e3:.6f} mV")
     return root, threshold, len(history)

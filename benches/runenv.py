@@ -11,13 +11,43 @@ sys.path.insert(0, os.path.join(ROOT, "design"))
 import kit  # noqa: E402
 
 
+CELLS = ("puf_bias", "puf_pair", "puf_core", "puf_latch")
+
+
+def defined_cells(path):
+    names = set()
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt":
+                names.add(words[1].lower())
+    return names
+
+
+def range_flag(text):
+    """fast_range as signoff passes it, "1" or "1.0" alike."""
+    value = float(text)
+    if value not in (0.0, 1.0):
+        raise ValueError(f"fast_range {text!r} is neither 0 nor 1")
+    return int(value)
+
+
 class Run:
     def __init__(self, folder, header, netlist, corner, vdd, temp, seed, fast):
         self.folder, self.header, self.netlist = folder, header, netlist
         self.corner, self.vdd, self.temp, self.seed, self.fast = corner, vdd, temp, seed, fast
 
+    def cells(self):
+        """signoff's netlist holds only the bench's own cell, so the other blocks come from spice/."""
+        lines = [f".include {self.netlist}"]
+        defined = defined_cells(self.netlist)
+        for cell in CELLS:
+            if cell not in defined:
+                lines.append(f".include {os.path.join(ROOT, 'spice', cell + '.sp')}")
+        return "\n".join(lines) + "\n"
+
     def preamble(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+        return f".include {self.header}\n" + self.cells()
 
 
 def from_environment(description):
@@ -33,7 +63,7 @@ def from_environment(description):
             env = os.environ
             run = Run(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_CORNER"],
                       float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), int(env.get("SIGNOFF_SEED", "0")),
-                      int(env["SIGNOFF_FAST_RANGE"]))
+                      range_flag(env["SIGNOFF_FAST_RANGE"]))
         except KeyError as missing:
             parser.error(f"signoff variable {missing} is not set; give --corner for a local run")
         for path in (run.header, run.netlist):

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by readers who had only the
-requirements and the plan. A second reading of the revised plan added one case. Every finding below was
-checked by hand from the plan and the kit's model files, and the plan was changed. The last column names
-the bench or run that covers the fix.
+The plan was reviewed against the specification before design work, and a second reading of the revised
+plan added one case (DR11). The plan was changed for every finding. The last column names the bench or run
+that covers the fix.
 
 .. list-table::
    :header-rows: 1
@@ -83,5 +82,6 @@ the bench or run that covers the fix.
      - medium
      - The bias must settle before the first reset ends, 16 us in the fast range and 61 us in LP, at
        every corner (rows bias_ready_fast and bias_ready_lp). The residual bench runs the first bit from
-       EN with the real puf_bias.
+       EN with the real puf_bias. A start-up boost on VREF and gated fast splitter gates bring the
+       settling to 14.9 us and 36.4 us at the worst corners (``signoff sim signoff/puf16.toml bias``).
      - bias, residual

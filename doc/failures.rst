@@ -49,3 +49,98 @@ Threshold check between decks
 The straight and crossed residual decks first compared the pair's ``vth`` operating-point value, which
 moves with the drain voltages, so the two decks disagreed by 0.2 mV with the same draw. The check now
 compares the drawn threshold shift ``delvto`` of the two devices, which does not depend on bias.
+
+Nine narrow units against one wide device
+-----------------------------------------
+
+A single device nine units wide carries 23 to 52% more current than nine separate units of the same
+length, because the narrow-width effect of the kit's model acts once instead of nine times. The fast
+units of the PMOS sources, the aux tail and the bias sinks are therefore written out one by one. Found in
+the first fast-range operating point of puf_core at tt.
+
+Bias start-up deadlock
+----------------------
+
+The VBP sink's cascode first took its gate from VBNC, which needs VBP to exist, so neither line started.
+The cascodes now take VBN through low-threshold devices. Found by the first bias run at tt.
+
+Ringing current meters
+----------------------
+
+Trapezoidal integration rang from point to point on the zero-volt meters of the bias bench, so the
+settling time read the ringing. The bias deck uses gear. Found in the first bias run.
+
+Latch decision between time steps
+---------------------------------
+
+The StrongARM decides in about 1 ns, and the solver stepped over the decision with the default step. The
+latch bench limits the step around each STROBE edge and runs at reltol 1e-4. Found in the first latch
+run at tt.
+
+Kickback onto the follower outputs
+----------------------------------
+
+The StrongARM's input charge moved the follower outputs by about 50 mV. 50 fF MIM capacitors on both
+follower outputs and a smaller input pair bring the kick at VY to about 0.9 mV. Found in the latch bench.
+
+START on a clock edge
+---------------------
+
+The read bench first changed START on a rising clock edge, where the sequencer's sampling of it depended
+on the order of events. START now changes on falling edges. Found in the first read run.
+
+ROOT in the d_cosim model line
+------------------------------
+
+The d_cosim model string is not expanded by ngspice, so the read deck names the library as
+``$ROOT/build/cosim/puf_seq_cosim.so`` and relies on signoff's substitution of ``$ROOT``. Found in the first
+read run under signoff.
+
+Latch followers starved at ss_cold
+----------------------------------
+
+With VOFF at VREF - 0.25 V at ss_cold in the fast range, the followers' outputs sit close to ground and the
+StrongARM made 2 errors in its bench at +-0.2 mV. In the read, VY is at a rail at STROBE, so no read error
+results, but the latch itself has no margin there. This is open and listed in signoff/pending.
+
+Aux-swap fault gave no figure
+-----------------------------
+
+With the aux pair's outputs swapped, the loop bench's operating point went to a rail, the loop gain was
+below one and the phase margin could not be measured, which signoff counts as no catch. Nodesets at the
+balance point (VY, VOFF, X1, X2 and the mirror) put the operating point on the unstable balance, where the
+margin reads -110.8 degrees at tt in the fast range. Found in the first fault run.
+
+Symmetric SR latch held at its balance point
+--------------------------------------------
+
+In the bias bench, a supply ramp taken in long gear steps left the NAND SR latch of puf_latch at its
+balance point, where it drew 68 uA for the whole run. The ramp is now written in 10 ns points. Found in a
+bias run at tt in LP after an unrelated netlist change moved the time steps.
+
+VBS follower out of headroom
+----------------------------
+
+The VBS follower and its twin had their bodies on VSS, so at 1.1 V of source the twin's VGS was 0.52 V,
+its gate sat at 1.6 V and the 25 nA PMOS source above it was in triode at tt. Both followers now sit in
+their own p-well with the body on the source, which brings the gate to 1.48 V. Found in a bias run at tt
+in LP.
+
+Bias settling in LP
+-------------------
+
+The first bias in LP settled in 95.9 us at tt, against the 61 us that the first reset allows. Four
+attempts were made.
+
+- The hold capacitor's bottom plate was moved to VREF, so that VOFF's preset takes no charge from VREF.
+  VREF then settled in 29.5 us, but the loop bench, which drives VREF, could no longer separate the loop
+  from the feedthrough of C_hold, so this was reverted.
+- The VBS follower's headroom was fixed and its diode load replaced by a VBN unit. This changed nothing
+  in the settling (92 us).
+- The nine fast splitter units had their gates on VBS in LP with open drains, so their channels held
+  6 pF on TAIL, which the 50 nA sink took 90 us to discharge. Their gates are now on a switched line that
+  is clamped to VSS in LP. The core settled in 24 us, but VREF still took 102 us at ss_cold.
+- A timer on the always-on reference keeps two thirty-leg stacks on VREF for about 15 us after EN. The
+  worst settling is now 14.9 us in the fast range (ss_cold) and 36.4 us in LP (ff_hot).
+
+All runs were ``signoff sim signoff/puf16.toml bias`` on the schematic.

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop_margin  # noqa: E402
 import measure  # noqa: E402
 import ngpipe  # noqa: E402
+import runenv  # noqa: E402
 
 
 # LOOP TABLE
@@ -97,3 +98,49 @@ def test_pipe_session_raises_on_missing_value(tmp_path):
 def test_pipe_session_needs_its_deck(tmp_path):
     with pytest.raises(FileNotFoundError):
         ngpipe.Session(str(tmp_path / "absent.sp"), str(tmp_path))
+
+
+# CELL INCLUDES
+def cell_run(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return runenv.Run(str(tmp_path), str(tmp_path / "header.spice"), str(netlist), "tt", 1.8, 27, 1, 1)
+
+
+def included(text):
+    return [line.split(None, 1)[1] for line in text.splitlines() if line.startswith(".include")]
+
+
+def test_cells_adds_the_blocks_that_the_netlist_leaves_out(tmp_path):
+    run = cell_run(tmp_path, "* core only\n.SUBCKT puf_core VDD VSS\n.ends\n")
+    paths = included(run.cells())
+    assert paths[0] == str(tmp_path / "cells.spice")
+    assert [os.path.basename(path) for path in paths[1:]] == ["puf_bias.sp", "puf_pair.sp", "puf_latch.sp"]
+    assert all(os.path.exists(path) for path in paths[1:])
+
+
+def test_cells_adds_nothing_to_a_whole_netlist(tmp_path):
+    text = "".join(f".subckt {cell} a b\n.ends\n" for cell in runenv.CELLS)
+    assert included(cell_run(tmp_path, text).cells()) == [str(tmp_path / "cells.spice")]
+
+
+def test_cells_ignores_a_name_in_a_comment(tmp_path):
+    run = cell_run(tmp_path, "* .subckt puf_bias is drawn elsewhere\n.subckt puf_core a\n.ends\n")
+    assert "puf_bias.sp" in run.cells()
+
+
+def test_cells_fails_on_a_missing_netlist(tmp_path):
+    run = runenv.Run(str(tmp_path), "h", str(tmp_path / "absent.spice"), "tt", 1.8, 27, 1, 1)
+    with pytest.raises(FileNotFoundError):
+        run.cells()
+
+
+@pytest.mark.parametrize("text, value", [("0", 0), ("1", 1), ("0.0", 0), ("1.0", 1)])
+def test_range_flag_reads_both_spellings(text, value):
+    assert runenv.range_flag(text) == value
+
+
+@pytest.mark.parametrize("text", ["0.5", "2", "", "fast"])
+def test_range_flag_refuses_other_values(text):
+    with pytest.raises(ValueError):
+        runenv.range_flag(text)

@@ -21,6 +21,22 @@ def test_crossing_of_a_saturating_ramp(offset):
     assert len(history) < 40
 
 
+@pytest.mark.parametrize("offset", [-44.1e-3, 3.7e-3])
+def test_value_tolerance_ends_the_search_sooner_near_the_root(offset):
+    function = saturating(offset)
+    root, history = measure.find_crossing(function, 0.0, 0.5e-3, True, 2e-6, 40, value_tolerance=1e-3)
+    _, full = measure.find_crossing(function, 0.0, 0.5e-3, True, 2e-6, 40)
+    # 1 mV at a gain of 900 is about 1.1 uV at the input
+    assert root == pytest.approx(offset, abs=1.2e-6)
+    assert abs(history[-1][1]) <= 1e-3
+    assert len(history) <= len(full)
+
+
+def test_value_tolerance_must_not_be_negative():
+    with pytest.raises(ValueError):
+        measure.find_crossing(saturating(0.0), 0.0, 0.5e-3, True, 2e-6, 40, value_tolerance=-1e-3)
+
+
 def test_crossing_of_a_falling_ramp():
     falling = lambda x: -saturating(1.5e-3)(x)
     root, _ = measure.find_crossing(falling, 0.0, 0.5e-3, False, 2e-6, 40)
