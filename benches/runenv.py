@@ -78,6 +78,7 @@ def from_environment(description):
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
         for cell in sorted(glob.glob(os.path.join(ROOT, "spice", "puf_*.sp"))):
-            handle.write(f".include {cell}\n")
+            with open(cell) as source:
+                handle.write(source.read())
     spec = kit.CORNERS[args.corner]
     return Run(folder, header, netlist, args.corner, spec["vdd"], spec["temp"], args.seed, args.fast)

@@ -83,5 +83,6 @@ that covers the fix.
      - The bias must settle before the first reset ends, 16 us in the fast range and 61 us in LP, at
        every corner (rows bias_ready_fast and bias_ready_lp). The residual bench runs the first bit from
        EN with the real puf_bias. A start-up boost on VREF and gated fast splitter gates bring the
-       settling to 14.9 us and 36.4 us at the worst corners (``signoff sim signoff/puf16.toml bias``).
+       settling to 14.9 us and 26.3 us at the worst corner, ss_cold (``signoff sim signoff/puf16.toml
+       bias``).
      - bias, residual

@@ -141,6 +141,28 @@ attempts were made.
   6 pF on TAIL, which the 50 nA sink took 90 us to discharge. Their gates are now on a switched line that
   is clamped to VSS in LP. The core settled in 24 us, but VREF still took 102 us at ss_cold.
 - A timer on the always-on reference keeps two thirty-leg stacks on VREF for about 15 us after EN. The
-  worst settling is now 14.9 us in the fast range (ss_cold) and 36.4 us in LP (ff_hot).
+  worst settling was then 14.9 us in the fast range (ss_cold) and 36.4 us in LP (ff_hot). With four
+  always-on VREF legs (see "VREF moved by leakage at ff_hot") it is 14.9 us and 26.3 us, both at ss_cold.
 
 All runs were ``signoff sim signoff/puf16.toml bias`` on the schematic.
+
+Bit 0 without mismatch
+----------------------
+
+In a read at tt in LP with no mismatch, VY - VOFF at STROBE was -11.6 mV for bit 0 of the first read,
++8.0 mV for bit 0 of the second read, and +89 mV, +110 mV and so on up to +122.7 mV for the later bits.
+With identical pairs every bit rests on the load's own residual, so bit 0 differed between the two reads
+and function_corners counted a read error at tt and ff_hot in LP. VOFF at STROBE moves by 0.6 mV over the
+first five bits, which points to VREF still settling below the 1% band after the start-up boost ends. In
+input terms the shift of bit 0 is about 0.16 mV. This is open and listed. Found in the first whole
+``signoff run`` and a rerun of its tt LP read deck with VY and VOFF written out.
+
+VREF moved by leakage at ff_hot
+-------------------------------
+
+At ff_hot in LP, VREF settles at 1.018 V with the boost stacks off, against 1.000 V before they were
+added. The off switches of the boost stacks leak unequally, and the single LP leg is weak enough for the
+difference to move VREF by 18 mV. VREF stays inside the VY window, so nothing failed. The always-on
+stacks now have four legs instead of one (and the fast range six more instead of nine), which brings the
+shift to 7 mV and the drift of VREF after the boost to 0.7 mV at ss_cold, for 70 nA more in LP at tt.
+Found in ``signoff sim signoff/puf16.toml bias`` at ff_hot.

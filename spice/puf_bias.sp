@@ -107,28 +107,28 @@ XCVBS VBS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * VREF
 * two equal diode stacks, each in its own well, halve the supply at every corner
-XSRT0 VRT0 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leg switch
-XRTA VRT0 VREF RT1 VRT0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 25 nA leg at tt, L 80 as four sections
-XRTB RT1 VREF RT2 VRT0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRTC RT2 VREF RT3 VRT0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRTD RT3 VREF VREF VRT0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRBA VREF VRB0 RB1 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to the upper stack
-XRBB RB1 VRB0 RB2 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRBC RB2 VRB0 RB3 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRBD RB3 VRB0 VRB0 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRB0 VRB0 ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leg switch
-XSRT1 VRT1M RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, range
-XSRT2 VRT1 ENB VRT1M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, enable
-XRTXA VRT1 VREF RTX1 VRT1 sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ nine legs for the fast range
-XRTXB RTX1 VREF RTX2 VRT1 sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
-XRTXC RTX2 VREF RTX3 VRT1 sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
-XRTXD RTX3 VREF VREF VRT1 sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
-XRBXA VREF VRB1 RBX1 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ equal to the upper stack
-XRBXB RBX1 VRB1 RBX2 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
-XRBXC RBX2 VRB1 RBX3 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
-XRBXD RBX3 VRB1 VRB1 VREF sky130_fd_pr__pfet_01v8_lvt w=3.78 l=20 ad=1.096 as=1.096 pd=8.14 ps=8.14
-XSRB1 VRB1 ENI VRB1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, enable
-XSRB2 VRB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nine-leg switch, range
+XSRT0 VRT0 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
+XRTA VRT0 VREF RT1 VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four legs of 25 nA at tt, L 80 as four sections, because one leg let leakage move VREF by 18 mV at ff_hot
+XRTB RT1 VREF RT2 VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRTC RT2 VREF RT3 VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRTD RT3 VREF VREF VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRBA VREF VRB0 RB1 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equal to the upper stack
+XRBB RB1 VRB0 RB2 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRBC RB2 VRB0 RB3 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRBD RB3 VRB0 VRB0 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSRB0 VRB0 ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
+XSRT1 VRT1M RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, range
+XSRT2 VRT1 ENB VRT1M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
+XRTXA VRT1 VREF RTX1 VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74 $ six more legs for the fast range
+XRTXB RTX1 VREF RTX2 VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
+XRTXC RTX2 VREF RTX3 VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
+XRTXD RTX3 VREF VREF VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
+XRBXA VREF VRB1 RBX1 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74 $ equal to the upper stack
+XRBXB RBX1 VRB1 RBX2 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
+XRBXC RBX2 VRB1 RBX3 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
+XRBXD RBX3 VRB1 VRB1 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
+XSRB1 VRB1 ENI VRB1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
+XSRB2 VRB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, range
 * START-UP BOOST
 * For about 15 us after EN, a timer on the always-on reference keeps two stacks of thirty legs on VREF.
 * They hold the same half of the supply, and without them one leg took 102 us at ss_cold and ten legs 21 us.

@@ -79,20 +79,14 @@ def test_pipe_session_alters_and_reads(tmp_path):
     assert second == pytest.approx(0.25, rel=1e-6)
 
 
-def test_pipe_session_raises_on_ngspice_error(tmp_path):
+@pytest.mark.parametrize("commands, names", [("op\nprint v(nowhere)", ["v(nowhere)"]),
+                                             ("op\necho nothing", ["v(b)"])])
+def test_pipe_session_raises_on_error_or_missing_value(tmp_path, commands, names):
     deck = tmp_path / "divider.sp"
     deck.write_text(DIVIDER)
     with ngpipe.Session(str(deck), str(tmp_path)) as session:
         with pytest.raises(ngpipe.SimulationError):
-            session.values("op\nprint v(nowhere)", ["v(nowhere)"])
-
-
-def test_pipe_session_raises_on_missing_value(tmp_path):
-    deck = tmp_path / "divider.sp"
-    deck.write_text(DIVIDER)
-    with ngpipe.Session(str(deck), str(tmp_path)) as session:
-        with pytest.raises(ngpipe.SimulationError):
-            session.values("op\necho nothing", ["v(b)"])
+            session.values(commands, names)
 
 
 def test_pipe_session_needs_its_deck(tmp_path):
