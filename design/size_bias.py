@@ -7,6 +7,7 @@ from gmid import load
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VDD = {"tt": 1.80, "ss_cold": 1.62, "ff_hot": 1.98}
+BOOST_S = 15e-6
 
 
 def point(device, corner, length, width, current):
@@ -72,11 +73,16 @@ def main():
         shift_s = point("nfet_01v8_lvt", corner, 0.5, 2.0, 25e-9)
         vbs = tail + split["vgs"]
         line("XSRA", f"splitter unit 0.5 x 4L20 at 25 nA: VGS {split['vgs']:.3f} V without body effect, VBS near {vbs:.2f} V")
-        line("XSF0", f"lvt 2/0.5 at 25 nA: VGS {shift_s['vgs']:.3f} V, so XPBSB keeps {vdd - vbs - shift_s['vgs']:.2f} V")
+        line("XSF0", f"lvt 2/0.5 at 25 nA, body on source: VGS {shift_s['vgs']:.3f} V, so XPBSB keeps {vdd - vbs - shift_s['vgs']:.2f} V")
+        line("XSF", "lvt 4/0.5 at 50 nA, the VBN unit XSOL as its load: the density of XSF0, so VBS follows VBSI")
 
         half = stacked("pfet_01v8_lvt", corner, 4, 20, 0.42, 25e-9)
-        line("XRTA", f"lvt pfet 0.42 x 4L20 diode: VSG {half['vgs']:.3f} V at 25 nA against VDD/2 = {vdd / 2:.3f} V;"
-             f" gm/ID {half['gm_id']:.1f}")
+        line("XRTA", f"lvt pfet 4 legs of 0.42 x 4L20 diode: VSG {half['vgs']:.3f} V at 25 nA a leg against VDD/2 = {vdd / 2:.3f} V;"
+             f" gm/ID {half['gm_id']:.1f}, six more legs in the fast range, thirty in the start-up boost")
+
+        timer = 50e-9 * BOOST_S / (vdd / 2)
+        line("XCTD", f"{timer * 1e12:.2f} pF takes the timer from VDD to VDD/2 in {BOOST_S * 1e6:.0f} us at the 50 nA unit"
+             f" (drawn as 0.83 pF)")
 
 
 if __name__ == "__main__":

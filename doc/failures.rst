@@ -124,7 +124,8 @@ VBS follower out of headroom
 The VBS follower and its twin had their bodies on VSS, so at 1.1 V of source the twin's VGS was 0.52 V,
 its gate sat at 1.6 V and the 25 nA PMOS source above it was in triode at tt. Both followers now sit in
 their own p-well with the body on the source, which brings the gate to 1.48 V. Found in a bias run at tt
-in LP.
+in LP. At ss_cold, design/size_bias.py still estimates only 0.14 V across the PMOS source, which is left
+for the corner work.
 
 Bias settling in LP
 -------------------
