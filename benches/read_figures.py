@@ -5,6 +5,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import runenv  # noqa: E402
+
 NBITS = 16
 
 # NOMINAL READ TIMES
@@ -289,12 +292,9 @@ def main(argv=None):
     fast_range = os.environ.get("SIGNOFF_FAST_RANGE")
     if range_name is None and fast_range is not None:
         try:
-            level = float(fast_range)
+            range_name = "fast" if runenv.range_flag(fast_range) else "lp"
         except ValueError:
-            level = None
-        if level not in (0.0, 1.0):
             return fail("SIGNOFF_FAST_RANGE=%r is neither 0 nor 1" % fast_range)
-        range_name = "fast" if level == 1.0 else "lp"
     if args.t_read_max_us is not None:
         t_max = args.t_read_max_us * 1e-6
     elif range_name is not None:

@@ -155,8 +155,10 @@ In a read at tt in LP with no mismatch, VY - VOFF at STROBE was -11.6 mV for bit
 With identical pairs every bit rests on the load's own residual, so bit 0 differed between the two reads
 and function_corners counted a read error at tt and ff_hot in LP. VOFF at STROBE moves by 0.6 mV over the
 first five bits, which points to VREF still settling below the 1% band after the start-up boost ends. In
-input terms the shift of bit 0 is about 0.16 mV. This is open and listed. Found in the first whole
-``signoff run`` and a rerun of its tt LP read deck with VY and VOFF written out.
+input terms the shift of bit 0 is estimated at 0.16 mV, from an integration gain near 850. Found in the
+first whole ``signoff run`` and a rerun of its tt LP read deck with VY and VOFF written out. With four
+always-on VREF legs, the CI run of commit 53d78cf reads -8.0 mV at the first STROBE at tt, still with one
+read error there, and none at ff_hot. This is open and listed.
 
 VREF moved by leakage at ff_hot
 -------------------------------

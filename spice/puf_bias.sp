@@ -131,7 +131,7 @@ XSRB1 VRB1 ENI VRB1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XSRB2 VRB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, range
 * START-UP BOOST
 * For about 15 us after EN, a timer on the always-on reference keeps two stacks of thirty legs on VREF.
-* They hold the same half of the supply, and without them one leg took 102 us at ss_cold and ten legs 21 us.
+* They hold the same half of the supply and bring VREF in from wherever it drifted while EN was low.
 XTDP TD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the timer at VDD while EN is low
 XTDS TD ENI TDM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the timer with EN
 XTDN TDM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA unit on the reference diode, valid before EN

@@ -32,7 +32,7 @@ XCMIRS MIRS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XTVBNSN VBNS RNG VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
 XTVBNSP VBNS RNGB VBN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
 XCVBNS VBNS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp to VSS in LP
-* VBS sits near 1.1 V, where the core-threshold pair barely conducts at 1.62 V, so this switch is low-threshold
+* VBS sits near 1.1 V, where standard-threshold switches barely conduct at 1.62 V, so this switch is low-threshold
 XTVBSSN VBSS RNG VBS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only, no DC current
 XTVBSSP VBSS RNGB VBS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate line only, carries VBS at ss_cold, shortest L of the lvt pfet
 XCVBSS VBSS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp to VSS in LP
