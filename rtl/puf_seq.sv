@@ -24,6 +24,7 @@ module puf_seq #(
     output logic        RNG,
     output logic [15:0] SEL,
     output logic        SPLIT,
+    output logic        CHOP,
     output logic        YRST,
     output logic        COMP,
     output logic        STROBE,
@@ -57,6 +58,11 @@ module puf_seq #(
     localparam logic [CW-1:0] LCF_L = CW'(C_FIRST_LP - 1);
     localparam logic [CW-1:0] LC_L  = CW'(C_LP - 1);
     localparam logic [CW-1:0] LM_L  = CW'(M_LP - 1);
+    // counter values at which the crossed half of compensation begins
+    localparam logic [CW-1:0] HCF_F = CW'(C_FIRST_FAST / 2);
+    localparam logic [CW-1:0] HC_F  = CW'(C_FAST / 2);
+    localparam logic [CW-1:0] HCF_L = CW'(C_FIRST_LP / 2);
+    localparam logic [CW-1:0] HC_L  = CW'(C_LP / 2);
 
     // STATE
     typedef enum logic [2:0] {
@@ -78,6 +84,7 @@ module puf_seq #(
     wire first = (bitk == 4'd0);
     wire [CW-1:0] ld_c = RNG ? (first ? LCF_F : LC_F) : (first ? LCF_L : LC_L);
     wire [CW-1:0] ld_m = RNG ? LM_F : LM_L;
+    wire [CW-1:0] half = RNG ? (first ? HCF_F : HC_F) : (first ? HCF_L : HC_L);
     wire [CW-1:0] ld_r = RNG ? LR_F : LR_L;        // later bits
     wire [CW-1:0] ld_r0 = RANGE ? LRF_F : LRF_L;   // first bit at START
 
@@ -94,6 +101,7 @@ module puf_seq #(
             KEY    <= 16'h0000;
             SEL    <= 16'h0000;
             SPLIT  <= 1'b0;
+            CHOP   <= 1'b0;
             YRST   <= 1'b0;
             comp_p <= 1'b0;
             last_p <= 1'b0;
@@ -125,6 +133,9 @@ module puf_seq #(
                     end
                 end
                 S_COMP: begin
+                    if (cnt == half) begin
+                        CHOP <= 1'b1;
+                    end
                     if (cnt == '0) begin
                         // comp_n holds COMP to the falling edge, and the
                         // second half of this cycle is the gap.
@@ -138,6 +149,7 @@ module puf_seq #(
                     state       <= S_CMP;
                     cnt         <= ld_m;
                     SPLIT       <= 1'b0;
+                    CHOP        <= 1'b0;
                     SEL[bitk]   <= 1'b1;
                     last_p      <= (ld_m == '0);
                 end
@@ -170,6 +182,7 @@ module puf_seq #(
                     BUSY   <= 1'b0;
                     SEL    <= 16'h0000;
                     SPLIT  <= 1'b0;
+                    CHOP   <= 1'b0;
                     YRST   <= 1'b0;
                     comp_p <= 1'b0;
                     last_p <= 1'b0;

@@ -14,17 +14,23 @@ module puf_seq_cosim (
     wire        ksel  = d_in[0];
 
     // SEQUENCER
-    wire        en, rng, split, yrst, comp, strobe, done, busy;
+    wire        en, rng, split, chop, yrst, comp, strobe, done;
+    wire        busy_unused;  // BUSY is not brought out
     wire [15:0] sel, key;
 
     puf_seq u_seq (
         .CLK(clk), .RST_N(rst_n), .START(start), .RANGE(range), .BIT(bitin),
-        .EN(en), .RNG(rng), .SEL(sel), .SPLIT(split), .YRST(yrst),
-        .COMP(comp), .STROBE(strobe), .KEY(key), .DONE(done), .BUSY(busy)
+        .EN(en), .RNG(rng), .SEL(sel), .SPLIT(split), .CHOP(chop), .YRST(yrst),
+        .COMP(comp), .STROBE(strobe), .KEY(key), .DONE(done), .BUSY(busy_unused)
     );
 
     // vlnggen addresses bits with (1 << i) on an int, so a vector wider than
-    // 32 bits is read wrongly. KEY is therefore read a byte at a time by KSEL.
-    assign d_out = {en, rng, split, yrst, comp, strobe, done, busy,
+    // 32 bits is read wrongly. KEY is therefore read a byte at a time by KSEL,
+    // and BUSY, which the macro does not use, leaves its place to CHOP.
+    assign d_out = {en, rng, split, yrst, comp, strobe, done, chop,
                     sel, (ksel ? key[15:8] : key[7:0])};
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    wire unused = busy_unused;
+    /* verilator lint_on UNUSEDSIGNAL */
 endmodule

@@ -1,7 +1,7 @@
-.subckt puf16 VDD VSS IBIAS EN RNG SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SPLIT YRST COMP STROBE BIT
+.subckt puf16 VDD VSS IBIAS EN RNG SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SPLIT CHOP YRST COMP STROBE BIT
 
 * BIAS
-XBIAS VDD VSS IBIAS EN RNG TAIL VCM VBS VREF VBP VBPC VBNC VBN puf_bias
+XBIAS VDD VSS IBIAS EN RNG TAIL VCM VBS VREF VRST VBP VBPC VBNC VBN puf_bias
 
 * PAIRS
 XPAIR0 VDD VSS VCM VCM TAIL X1 X2 SEL0 puf_pair
@@ -22,9 +22,9 @@ XPAIR14 VDD VSS VCM VCM TAIL X1 X2 SEL14 puf_pair
 XPAIR15 VDD VSS VCM VCM TAIL X1 X2 SEL15 puf_pair
 
 * LOAD, AUXILIARY LOOP AND HOLD
-XCORE VDD VSS TAIL X1 X2 VY VOFF VREF VBS VBP VBPC VBNC VBN SPLIT YRST COMP RNG puf_core
+XCORE VDD VSS TAIL X1 X2 VY VOFF VREF VRST VBS VBP VBPC VBNC VBN SPLIT CHOP YRST COMP RNG EN puf_core
 
 * LATCH
-XLATCH VDD VSS VY VOFF STROBE RNG VBN BIT puf_latch
+XLATCH VDD VSS VY VOFF STROBE VBN EN BIT puf_latch
 
 .ends puf16

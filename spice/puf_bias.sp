@@ -1,4 +1,4 @@
-.subckt puf_bias VDD VSS IBIAS EN RNG TAIL VCM VBS VREF VBP VBPC VBNC VBN
+.subckt puf_bias VDD VSS IBIAS EN RNG TAIL VCM VBS VREF VRST VBP VBPC VBNC VBN
 
 * CONTROL INVERTERS
 XIENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
@@ -90,9 +90,13 @@ XCVCM VCM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * VBS
 * the splitter's 3.6 pF gate line is driven by a follower, whose twin sits on top of the replica
-XPBSA PBS1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 25 nA, a third of the VBP unit as L 40 in two sections
-XPBSB VBSG VBP PBS1 VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
-XSF0 VBSG VBSG VBSI VBSI sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 nA at gm/ID 26, own p-well in deep n-well, body on source because on VSS its VGS of 0.52 V puts XPBS in triode
+* The twin's current source has only about 0.1 V at ss_cold, so it is a weak-inversion mirror of its own and not a VBP unit.
+XKBS VBPW VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit
+XDBS1 VBPW VBPW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 25 nA at gm/ID 15 to 22, small gate so that the line starts within a microsecond
+XDBS2 VBPW VBPW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit, because the kit's W 2 bin carries as much as W 1
+XPBS VBSG VBPW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit of XDBS, 25 nA, saturated from 0.1 V at ss_cold
+XCVBPW VBPW ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XSF0 VBSG VBSG VBSI VBSI sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 nA at gm/ID 22 to 33, W 4 gives XPBS 20 mV more, own p-well in deep n-well, body on source because on VSS its VGS of 0.52 V puts XPBS in triode
 XSRA VBSI VBSI SR1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ splitter unit at 25 nA
 XSRB SR1 VBSI SR2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSRC SR2 VBSI SR3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -100,14 +104,15 @@ XSRD SR3 VBSI TR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 XTGSN VBSGS ENI VBSG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
 XTGSP VBSGS ENB VBSG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
 XCGS VBSGS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower off while EN is low
-XSF VDD VBSGS VBS VBS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XSF0 at twice its current, same VGS, body on source in its own p-well as well
+XSF VDD VBSGS VBS VBS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XSF0 at twice its current, same VGS, body on source in its own p-well as well
 * the follower's load is a VBN unit, so its current does not depend on TR
 XSOL VBS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit, the follower's load
 XCVBS VBS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
 
 * VREF
 * two equal diode stacks, each in its own well, halve the supply at every corner
-XSRT0 VRT0 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
+* The pfet switches are L 0.5, because at L 0.15 an open one leaks 3 nA/um at ff_hot through its floating legs into VREF.
+XSRT0 VRT0 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
 XRTA VRT0 VREF RT1 VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four legs of 25 nA at tt, L 80 as four sections, because one leg let leakage move VREF by 18 mV at ff_hot
 XRTB RT1 VREF RT2 VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRTC RT2 VREF RT3 VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -116,9 +121,9 @@ XRBA VREF VRB0 RB1 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4
 XRBB RB1 VRB0 RB2 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRBC RB2 VRB0 RB3 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRBD RB3 VRB0 VRB0 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSRB0 VRB0 ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
-XSRT1 VRT1M RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, range
-XSRT2 VRT1 ENB VRT1M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
+XSRB0 VRB0 ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
+XSRT1 VRT1M RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, range
+XSRT2 VRT1 ENB VRT1M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
 XRTXA VRT1 VREF RTX1 VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74 $ six more legs for the fast range
 XRTXB RTX1 VREF RTX2 VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
 XRTXC RTX2 VREF RTX3 VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
@@ -127,15 +132,43 @@ XRBXA VREF VRB1 RBX1 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0
 XRBXB RBX1 VRB1 RBX2 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
 XRBXC RBX2 VRB1 RBX3 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
 XRBXD RBX3 VRB1 VRB1 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
-XSRB1 VRB1 ENI VRB1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
-XSRB2 VRB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, range
+XSRB1 VRB1 ENI VRB1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
+XSRB2 VRB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, range
+* equal halves to both rails hold VREF near mid-supply while the legs are off
+XCRT VREF VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF against the aux pair's gate charge
+XCRB VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF against the aux pair's gate charge
+
+* VY RESET LEVEL
+* VY is reset from a rail to this copy of VREF, so the charge that VY brings back never reaches the aux pair's reference.
+XSST0 VST0 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch, as XSRT0
+XRSTA VST0 VRST RST1 VST0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the four VREF legs
+XRSTB RST1 VRST RST2 VST0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRSTC RST2 VRST RST3 VST0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRSTD RST3 VRST VRST VST0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRSBA VRST VSB0 RSB1 VRST sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ equal to the upper stack
+XRSBB RSB1 VSB0 RSB2 VRST sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRSBC RSB2 VSB0 RSB3 VRST sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRSBD RSB3 VSB0 VSB0 VRST sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XSSB0 VSB0 ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch, as XSRB0
+* A fast reset lasts one cycle and brings up to 130 fC from VY, so the fast range adds a short leg pair with little gate area.
+XSST1 VST1M RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ range switch, 6 uA at ff_hot
+XSST2 VST1 ENB VST1M VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ enable switch
+XRSTX VST1 VRST VRST VST1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=4 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 0.5 uA at ss_cold and 2.8 uA at tt on 10 um2 of gate
+XRSBX VRST VSB1 VSB1 VRST sky130_fd_pr__pfet_01v8_lvt w=2.52 l=4 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ equal to the upper leg
+XSSB1 VSB1 ENI VSB1M VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ enable switch
+XSSB2 VSB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ range switch
+XCST VRST VDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+XCSB VRST VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, equal halves to both rails
+
 * START-UP BOOST
-* For about 15 us after EN, a timer on the always-on reference keeps two stacks of thirty legs on VREF.
-* They hold the same half of the supply and bring VREF in from wherever it drifted while EN was low.
+* For about 8 us after EN, a timer on the always-on reference puts short legs on VREF and on VRST.
+* They bring both in from wherever they drifted while EN was low, and VRST presets VOFF through the first reset.
+* The two stay apart, so the loop still sees VOFF against VREF while the core starts.
 XTDP TD ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the timer at VDD while EN is low
 XTDS TD ENI TDM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the timer with EN
-XTDN TDM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA unit on the reference diode, valid before EN
-XCTD TD VSS sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ 0.83 pF, half the supply in 15 us at 50 nA
+XTDN1 TDM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA unit on the reference diode, valid before EN
+XTDN2 TDM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second unit, 100 nA in all
+XCTD TD VSS sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ 0.62 pF, down to the inverter's threshold in 8 us at tt
 XTDIP TDB TD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 limits the crowbar current while TD passes the threshold
 XTDIN TDB TD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 limits the crowbar current while TD passes the threshold
 XTDHP TDH TDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
@@ -146,25 +179,21 @@ XBSN1 BOOSTB ENI BSM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XBSN2 BSM TDH VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 XBIP BOOST BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic size
 XBIN BOOST BOOSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-XSBT VBT0 BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ thirty-leg switch
-XRBTA VBT0 VREF RBT1 VBT0 sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8 $ thirty legs, L 80 as four sections like the range legs
-XRBTB RBT1 VREF RBT2 VBT0 sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
-XRBTC RBT2 VREF RBT3 VBT0 sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
-XRBTD RBT3 VREF VREF VBT0 sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
-XRBBA VREF VBB0 RBB1 VREF sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8 $ equal to the upper stack
-XRBBB RBB1 VBB0 RBB2 VREF sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
-XRBBC RBB2 VBB0 RBB3 VREF sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
-XRBBD RBB3 VBB0 VBB0 VREF sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.8 ps=25.8
-XSBB VBB0 BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ thirty-leg switch
-* equal halves to both rails hold VREF near mid-supply while the legs are off
-XCRT VREF VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, the VY reset step stays near 11 mV
-XCRB VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, the VY reset step stays near 11 mV
+XSBRT VBR0T BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ boost switch, 2 uA at ff_hot
+XBRT VBR0T VREF VREF VBR0T sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a third of XBLT, short for current per gate area
+XBRB VREF VBR0B VBR0B VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the upper leg
+XSBRB VBR0B BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ boost switch
+XSBT VBT0 BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ boost switch, 6 uA at ff_hot
+XBLT VBT0 VRST VRST VBT0 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=4 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as XRSTX, short for current per gate area
+XBLB VRST VBB0 VBB0 VRST sky130_fd_pr__pfet_01v8_lvt w=2.52 l=4 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ equal to the upper leg
+XSBB VBB0 BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ boost switch
 
 * ESTIMATED WIRE LOADS
 CWTAIL TAIL VSS 10f
 CWVCM VCM VSS 20f
 CWVBS VBS VSS 10f
 CWVREF VREF VSS 10f
+CWVRST VRST VSS 10f
 CWVBP VBP VSS 10f
 CWVBPC VBPC VSS 10f
 CWVBNC VBNC VSS 10f
