@@ -5,9 +5,9 @@ SEQ_SRC   := rtl/puf_seq_cosim.v rtl/puf_seq.sv
 VL_FLAGS  := --top-module puf_seq_cosim -Wall
 PYTHON    ?= python3
 
-.PHONY: all tables cosim lint test check key window clean
+.PHONY: all tables cosim extract lint test check read key window budget crossings clean
 
-all: tables cosim
+all: tables cosim layout
 
 # SEQUENCER CO-SIMULATION
 cosim: $(COSIM_SO)
@@ -27,11 +27,33 @@ $(BUILD)/gmid/nfet_01v8_tt.csv: design/gmid.py design/kit.py
 	$(PYTHON) design/gmid.py >/dev/null
 
 # DESIGN RUNS
-key: all
-	$(PYTHON) benches/key.py --corner tt --seed $(or $(SEED),1) --fast $(or $(FAST),1)
+# the whole macro and the sequencer read one sample's key at tt: make read SEED=1 RANGE=fast
+read: extract
+	$(PYTHON) design/read_key.py --seed $(or $(SEED),1) --range $(or $(RANGE),fast)
+
+key: extract
+	$(PYTHON) benches/key.py --corner tt --seed $(or $(SEED),1) --fast $(or $(FAST),1) --core $(BUILD)/extracted/puf_core.spice
+
+budget: extract
+	$(PYTHON) design/residual_budget.py
+
+crossings: extract
+	$(PYTHON) design/crossings.py
 
 window: all
 	$(PYTHON) design/vy_window.py
+
+# LAYOUT
+.PHONY: layout
+layout: $(BUILD)/gds/puf_core.gds
+
+$(BUILD)/gds/puf_core.gds: layout/puf_core.py spice/puf_core.sp
+	$(PYTHON) layout/puf_core.py spice/puf_core.sp $@
+
+extract: $(BUILD)/extracted/puf_core.spice
+
+$(BUILD)/extracted/puf_core.spice: $(BUILD)/gds/puf_core.gds spice/puf_core.sp
+	signoff extract signoff/puf_core.toml puf_core
 
 # CHECKS
 lint:
@@ -41,10 +63,12 @@ lint:
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/ is run, and each must end in PASS or OPEN
 check: test
-	signoff run signoff/puf16.toml
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@failed=0; for config in signoff/puf16.toml signoff/puf_core.toml signoff/crossings.toml; do \
+	  signoff run $$config || failed=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$failed
 
 clean:
 	rm -rf $(BUILD)

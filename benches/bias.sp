@@ -3,7 +3,10 @@ puf_bias start-up from EN into the macro's own loads
 .param ten=5u
 .param tstop={fast_range > 0.5 ? 70u : 320u}
 .param rng_level={fast_range * vdd}
+.csparam ten={ten}
 .csparam tstop={tstop}
+.csparam tcoarse={tstop/2000}
+.csparam vhalf={0.5*vdd}
 
 * SUPPLY
 * VDD ramps from zero with every node at 0 V, and EN rises once the supply is up.
@@ -26,9 +29,10 @@ Ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 Ren en_src en 1k
 Vrng rng_src 0 {rng_level}
 Rrng rng_src rng 1k
-* the first bit's reset starts with EN, with VY and VOFF held at VREF
+* the first bit's reset starts with EN, with VY and VOFF held at VRST
 Vsplit split_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 Rsplit split_src split 1k
+Vchop chop 0 0
 Vcomp comp_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 Rcomp comp_src comp 1k
 Vyrst yrst_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
@@ -36,13 +40,19 @@ Ryrst yrst_src yrst 1k
 Vstrobe strobe 0 0
 Vsel sel 0 0
 
+* STEP CONTROL
+* Each point of this source is a breakpoint. The second run fills it with points 2.5 ns apart around EN and
+* around the end of the start-up boost, so that no switching edge is stepped over.
+Vpace pace 0 pwl(0 0 1 0)
+Rpace pace 0 1k
+
 * LOAD METERS
 Vmtail tail_bias tail 0
 Vmcss vss_core 0 0
 Vmlss vss_latch 0 0
 
 * MACRO
-XBIAS vdd_bias 0 ibias en rng tail_bias vcm vbs vref vbp vbpc vbnc vbn puf_bias
+XBIAS vdd_bias 0 ibias en rng tail_bias vcm vbs vref vrst vbp vbpc vbnc vbn puf_bias
 XPAIR0 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR1 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR2 vdd 0 vcm vcm tail x1 x2 sel puf_pair
@@ -59,26 +69,50 @@ XPAIR12 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR13 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR14 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR15 vdd 0 vcm vcm tail x1 x2 sel puf_pair
-XCORE vdd_core vss_core tail x1 x2 vy voff vref vbs vbp vbpc vbnc vbn split yrst comp rng puf_core
-XLATCH vdd vss_latch vy voff strobe rng vbn bit puf_latch
+XCORE vdd_core vss_core tail x1 x2 vy voff vref vrst vbs vbp vbpc vbnc vbn split chop yrst comp rng en puf_core
+XLATCH vdd vss_latch vy voff strobe vbn en bit puf_latch
 
 * trapezoidal integration rings point to point on the current meters, so gear is used
 .option method=gear
-.tran 20n {tstop} 0 {tstop/2000} uic
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save time v(en) v(vref) v(tail) v(vcm) v(vbs) v(vbp) v(vbpc) v(vbnc) v(vbn) v(x1) v(x2) v(xcore.nb1) v(xcore.nb2) v(vy) i(vmtail) i(vmcdd) i(vmcss) i(vmlss) i(vmbdd) i(vdd)
-run
-wrdata bias_settle.txt v(en) i(vmtail) i(vmcdd) i(vmcss) i(vmlss) v(vref)
+
+* FIRST RUN, COARSE, FOR THE END OF THE BOOST
+save v(xbias.boost)
+let tfirst = ten + 20u
+tran 20n $&tfirst 0 $&tcoarse uic
+meas tran t_boost when v(xbias.boost)=$&vhalf fall=1
+
+* BREAKPOINT WINDOWS
+let spacing = 2.5n
+let n_en = 240
+let n_boost = 320
+let start_en = ten - 100n
+let start_boost = t_boost - 300n
+let last_slot = 2 * (n_en + n_boost) - 1
+compose slot start=0 stop=$&last_slot step=1
+let pair = floor(slot / 2)
+let late = pair ge n_en
+let points = (1 - (slot - 2 * pair)) * ((1 - late) * (start_en + pair * spacing) + late * (start_boost + (pair - n_en) * spacing))
+alter @vpace[pwl] = points
+
+* SECOND RUN, RESOLVED
+save time v(en) v(xbias.boost) v(vref) v(vrst) v(tail) v(vcm) v(vbs) v(vbp) v(vbpc) v(vbnc) v(vbn) v(x1) v(x2) v(xcore.nb1) v(vy) i(vmtail) i(vmcdd) i(vmcss) i(vmlss) i(vmbdd) i(vdd)
+tran 5n $&tstop 0 $&tcoarse uic
+wrdata bias_settle.txt v(en) v(xbias.boost) i(vmtail) i(vmcdd) i(vmcss) i(vmlss) v(vref) v(vrst)
+meas tran t_boost_end when v(xbias.boost)=$&vhalf fall=1
+let boost_end_us = 1e6 * (t_boost_end - ten)
+echo "boost_end_us = $&boost_end_us"
 
 let last = length(time) - 1
 let tail_v = v(tail)[last]
 let vcm_v = v(vcm)[last]
 let vbs_v = v(vbs)[last]
 let vref_v = v(vref)[last]
+let vrst_v = v(vrst)[last]
 let vbp_v = v(vbp)[last]
 let vbpc_v = v(vbpc)[last]
 let vbnc_v = v(vbnc)[last]
@@ -95,6 +129,7 @@ echo "tail_v = $&tail_v"
 echo "vcm_v = $&vcm_v"
 echo "vbs_v = $&vbs_v"
 echo "vref_v = $&vref_v"
+echo "vrst_v = $&vrst_v"
 echo "vbp_v = $&vbp_v"
 echo "vbpc_v = $&vbpc_v"
 echo "vbnc_v = $&vbnc_v"

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Key of one mismatch sample at the run's corner and on the kit's typical mismatch section."""
-
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import netlist  # noqa: E402
-import ngpipe  # noqa: E402
+import ngshared  # noqa: E402
 import runenv  # noqa: E402
 
 sys.path.insert(0, os.path.join(runenv.ROOT, "design"))
@@ -19,32 +17,26 @@ DEVICE = "@m.xpair{}.xm{}.msky130_fd_pr__nfet_01v8[delvto]"
 
 
 def deck(run, header):
-    """Compensation settled at the operating point, then one comparison, with every select line low."""
+    """The straight half of compensation settled at the operating point, the crossed half, then one comparison."""
     period = netlist.PERIOD[run.fast]
-    comparison = netlist.LATER_BIT[run.fast][2]
-    times = {"comp_end": 0.5 * period, "select": period}
+    _, compensation, comparison = netlist.LATER_BIT[run.fast]
+    half = compensation // 2
+    times = {"chop": 2e-9, "comp_end": (half + 0.5) * period, "select": (half + 1) * period}
     times["strobe"] = times["select"] + (comparison - 0.5) * period
     vdd = run.vdd
     lines = ["* key, one comparison per pair", f".include {header}", run.cells().rstrip("\n"),
              f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Ven en 0 {vdd}", f"Vrng rng 0 {run.fast * vdd}",
-             "Vyrst yrst 0 0"]
+             "Vyrst yrst 0 0", "Vstrobe strobe 0 0"]
     # controls start in compensation, so the operating point is the settled loop
-    lines.append(f"Vcomp comp_src 0 pwl(0 {vdd} {times['comp_end']:.9g} {vdd} {times['comp_end'] + 2e-9:.9g} 0)")
-    lines.append("Rcomp comp_src comp 1k")
-    lines.append(f"Vsplit split_src 0 pwl(0 {vdd} {times['select']:.9g} {vdd} {times['select'] + 2e-9:.9g} 0)")
-    lines.append("Rsplit split_src split 1k")
-    lines.append("Vstrobe strobe 0 0")
+    lines.append(netlist.control_source("comp", "comp", vdd, [(0, 1), (times["comp_end"], 0)]))
+    lines.append(netlist.control_source("split", "split", vdd, [(0, 1), (times["select"], 0)]))
+    lines.append(netlist.control_source("chop", "chop", vdd, [(times["chop"], 1), (times["select"], 0)]))
     for k in range(PAIRS):
-        lines.append(f"Vsel{k} sel{k}_src 0 {select_wave(times, 0)}")
+        lines.append(f"Vsel{k} sel{k}_src 0 pwl(0 0 1 0)")
         lines.append(f"Rsel{k} sel{k}_src sel{k} 1k")
-    lines.append(netlist.bench_netlist())
+    lines.append(netlist.bench_netlist(path=run.top))
     lines.append(".end")
     return "\n".join(lines) + "\n", times
-
-
-def select_wave(times, level, alter=False):
-    points = f"0 0 {times['select']:.9g} 0 {times['select'] + 2e-9:.9g} {level}"
-    return f"[ {points} ]" if alter else f"pwl({points})"
 
 
 def read_key(run, header, name):
@@ -53,24 +45,26 @@ def read_key(run, header, name):
     with open(path, "w") as handle:
         handle.write(text)
     period = netlist.PERIOD[run.fast]
-    run_line = (f"tran {period / 50:.4g} {times['strobe']:.6g} 0 {period / MAX_STEP_PER_PERIOD:.4g}\n"
-                "let dvy_wave = v(vy) - v(voff)\n"
-                f"meas tran dvy find dvy_wave at={times['strobe'] - 1e-9:.9g}")
-    bits, margins = [], []
-    with ngpipe.Session(path, run.folder, f"key_{name}.log") as session:
+    fork = times["select"] - period / 4
+    select = times["select"]
+
+    def compare(branch, k):
+        branch.command(f"alter @vsel{k}[pwl] = [ 0 0 {select:.9g} 0 {select + 2e-9:.9g} {run.vdd} ]")
+        branch.run_to(times["strobe"])
+        return branch.values(f"let dvy_wave = v(vy) - v(voff)\n"
+                             f"meas tran dvy find dvy_wave at={times['strobe'] - 1e-9:.9g}", ["dvy"])["dvy"]
+
+    with ngshared.Session(path, run.folder, f"key_{name}.log") as session:
         session.command("save v(vy) v(voff)\nop")
         names = [f"dvth{k}" for k in range(PAIRS)]
         lets = "\n".join(f"let dvth{k} = {DEVICE.format(k, 1)} - {DEVICE.format(k, 2)}" for k in range(PAIRS))
-        thresholds = session.values(lets + "\nprint " + " ".join(names), names)
-        for k in range(PAIRS):
-            # alter leaves the netlist parsed, so the op and the mismatch draw stay as they are
-            if k:
-                session.command(f"alter @vsel{k - 1}[pwl] = {select_wave(times, 0, alter=True)}")
-            session.command(f"alter @vsel{k}[pwl] = {select_wave(times, run.vdd, alter=True)}")
-            dvy = session.values(run_line, ["dvy"])["dvy"]
-            bits.append(1 if dvy > 0 else 0)
-            margins.append(abs(dvy))
-    return bits, margins, [thresholds[n] for n in names]
+        thresholds = session.values(lets + "\nprint " + " ".join(names[:8]), names[:8])
+        thresholds.update(session.values("print " + " ".join(names[8:]), names[8:]))
+        session.run_to(fork, f"tran {period / 50:.4g} {times['strobe'] + 4e-9:.6g} 0 {period / MAX_STEP_PER_PERIOD:.4g}")
+        # every pair compares from the same paused compensation
+        differences = [session.branch(lambda branch: compare(branch, k)) for k in range(PAIRS)]
+    bits = [1 if dvy > 0 else 0 for dvy in differences]
+    return bits, [abs(dvy) for dvy in differences], [thresholds[n] for n in names]
 
 
 def typical_header(run):
@@ -86,7 +80,7 @@ def as_hex(bits):
 
 
 def main():
-    run = runenv.from_environment(__doc__)
+    run = runenv.from_environment("Key of one mismatch sample at the run's corner and at typical")
     bits, margins, thresholds = read_key(run, run.header, "corner")
     print(f"# key 0x{as_hex(bits)}")
     print(f"key = {int(as_hex(bits), 16)}")
@@ -96,7 +90,7 @@ def main():
         # flips are counted against this corner itself, so the typical rerun is left out here
         return 0
     typical_run = runenv.Run(run.folder, None, run.netlist, "tt", kit.CORNERS["tt"]["vdd"],
-                             kit.CORNERS["tt"]["temp"], run.seed, run.fast)
+                             kit.CORNERS["tt"]["temp"], run.seed, run.fast, os.path.dirname(run.top))
     typical_bits, _, typical_thresholds = read_key(typical_run, typical_header(run), "typical")
     print(f"dvth_corner_mv = {thresholds[0] * 1e3:.6f}")
     print(f"dvth_typical_mv = {typical_thresholds[0] * 1e3:.6f}")

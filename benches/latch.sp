@@ -5,6 +5,7 @@ puf_latch decisions, kickback onto VY and VOFF, and input offset
 .param dvin=1m
 .param thigh={fast_range > 0.5 ? 0.5u : 15u}
 .param t1=20n
+.param ten={t1/2}
 .param tstep={t1+thigh+1u}
 .param t2={tstep+1u}
 .param tstop={t2+thigh+300n}
@@ -13,6 +14,7 @@ puf_latch decisions, kickback onto VY and VOFF, and input offset
 .param vpre={vy0+(dvin > 0 ? 20m : -20m)}
 .csparam tstop={tstop}
 .csparam t1={t1}
+.csparam ten={ten}
 .csparam t2={t2}
 .csparam tstep={tstep}
 .csparam thigh={thigh}
@@ -38,35 +40,40 @@ XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 p
 * VY AND VOFF
 * VOFF first sits 20 mV on the far side of VY, so the first strobe sets BIT opposite to the expected one
 Vvy vys 0 {vy0}
-Ry vys vy 100Meg
+* 10 Mohm lets the first decision's kick die out before the second STROBE and still holds VY through a decision
+Ry vys vy 10Meg
 Cy vy 0 45f
 Vvoff voffs 0 PWL(0 {vpre} {tstep} {vpre} {tstep+2n} {voff0})
-Roff voffs voff 100Meg
+* The hold capacitor alone would leave 1% of VOFF's 20 mV step on the follower's gate, so 100 kohm restores it
+Roff voffs voff 100k
 XCH voff voffs sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * CONTROLS
 Vstrobe strobes 0 PWL(0 0 {t1} 0 {t1+2n} {vdd} {t1+thigh} {vdd} {t1+thigh+2n} 0
 + {t2} 0 {t2+2n} {vdd} {t2+thigh} {vdd} {t2+thigh+2n} 0)
 Rstrobe strobes strobe 1k
-Vrng rngs 0 {fast_range*vdd}
-Rrng rngs rng 1k
+* EN rises before the first STROBE, so the operating point sees the cleared latch
+Ven ens 0 PWL(0 0 {ten} 0 {ten+2n} {vdd})
+Ren ens en 1k
 
 * LATCH AND BIT LOAD
-XDUT vdd 0 vy voff strobe rng vbn bit puf_latch
+XDUT vdd 0 vy voff strobe vbn en bit puf_latch
 XLP bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XLN bitb bit 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cbitb bitb 0 2f
 
 .control
 set num_threads=1
-save vy voff strobe bit xdut.fy vdd#branch
+save vy voff strobe bit xdut.fy vdd#branch @m.xdut.xby.msky130_fd_pr__nfet_01v8[vdsat]
 let half = vdd / 2
 let errors = 0
 let decide_worst = 0
 let kick_vy = 0
 let kick_voff = 0
 let fy_low = vdd
+let sink_margin = vdd
 let idle_worst = 0
+let off_worst = 0
 let charge_worst = 0
 let carry = 0
 let offset_low = 1
@@ -78,13 +85,14 @@ let pre_at = t2 - 5n
 let high_at = t2 + thigh - 5n
 let held_at = tstop - 5n
 let before1 = t1 - 2n
+let off_at = ten - 1n
 let before2 = t2 - 2n
 let step_end = tstep - 1n
 let idle_from = t2 - 150n
 let window = tstop - pre_at
 
 * SWEEP
-* The first decision leaves a small kick on VY through 100 Mohm, so every decision is judged against
+* The first decision leaves a small kick on VY, so every decision is judged against
 * VY - VOFF sampled just before its own STROBE edge, and carry_mv reports the shift.
 foreach shift -0.25 0 0.25
   foreach dv 5e-3 -5e-3 1e-3 -1e-3 0.2e-3 -0.2e-3
@@ -92,10 +100,12 @@ foreach shift -0.25 0 0.25
     alterparam dvin = $dv
     reset
     tran 0.1n $&tstop 0 5n
+    let bit_off = -10
     let bit_pre = -10
     let bit_high = -10
     let bit_held = -10
     let t_decide = -1
+    meas tran bit_off find v(bit) at=$&off_at
     meas tran bit_pre find v(bit) at=$&pre_at
     meas tran bit_high find v(bit) at=$&high_at
     meas tran bit_held find v(bit) at=$&held_at
@@ -107,7 +117,7 @@ foreach shift -0.25 0 0.25
     let input = vy_at - voff_at
     let carry = max(carry, abs(input - $dv))
     let expected = input gt 0
-    let wrong = (bit_pre lt -5) + (bit_high lt -5) + (bit_held lt -5) + (vy_at lt -5) + (voff_at lt -5) + (t_decide le 0)
+    let wrong = (bit_off lt -5) + (bit_off gt 0.1 * vdd) + (bit_pre lt -5) + (bit_high lt -5) + (bit_held lt -5) + (vy_at lt -5) + (voff_at lt -5) + (t_decide le 0)
     let wrong = wrong + ((bit_pre gt half) eq expected) + ((bit_high gt half) ne expected) + ((bit_held gt half) ne expected)
     if wrong gt 0
       let errors = errors + 1
@@ -138,7 +148,11 @@ foreach shift -0.25 0 0.25
 
     meas tran fy_level find v(xdut.fy) at=$&before2
     let fy_low = min(fy_low, fy_level)
+    let sink_vdsat = mean(@m.xdut.xby.msky130_fd_pr__nfet_01v8[vdsat])
+    let sink_margin = min(sink_margin, fy_level - sink_vdsat)
     meas tran i_idle avg vdd#branch from=$&idle_from to=$&pre_at
+    meas tran i_off avg vdd#branch from=1n to=$&off_at
+    let off_worst = max(off_worst, -i_off)
     meas tran q_window integ vdd#branch from=$&pre_at to=$&tstop
     let idle_worst = max(idle_worst, -i_idle)
     let charge_worst = max(charge_worst, -q_window + i_idle * window)
@@ -198,8 +212,10 @@ let offset_low_mv = offset_low * 1e3
 let offset_mv = offset_mid * 1e3
 let offset_high_mv = offset_high * 1e3
 let follower_low_mv = fy_low * 1e3
+let sink_margin_mv = sink_margin * 1e3
 let carry_mv = carry * 1e3
 let i_idle_ua = idle_worst * 1e6
+let i_off_ua = off_worst * 1e6
 let q_decide_fc = charge_worst * 1e15
 echo latch_errors = $&errors
 echo t_decide_ns = $&t_decide_ns
@@ -209,8 +225,10 @@ echo offset_mv = $&offset_mv
 echo offset_low_mv = $&offset_low_mv
 echo offset_high_mv = $&offset_high_mv
 echo follower_low_mv = $&follower_low_mv
+echo sink_margin_mv = $&sink_margin_mv
 echo carry_mv = $&carry_mv
 echo i_idle_ua = $&i_idle_ua
+echo i_off_ua = $&i_off_ua
 echo q_decide_fc = $&q_decide_fc
 .endc
 

@@ -2,12 +2,20 @@
 
 .param rng_level = {fast_range * vdd}
 
+* BLOCKS AROUND THE CORE
+* Where only puf_core is supplied by the sign-off, the other blocks come from their own files.
+.include $ROOT/spice/puf_bias.sp
+.include $ROOT/spice/puf_pair.sp
+.include $ROOT/spice/puf_latch.sp
+
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}
 Iref vdd ibias 100n
 Ven en 0 {vdd}
 Vrng rng 0 {rng_level}
 Vsplit split 0 {vdd}
+* the crossed half runs on C_hold alone, where the loop is fastest
+Vchop chop 0 {vdd}
 Vcomp comp 0 {vdd}
 Vyrst yrst 0 0
 Vstrobe strobe 0 0
@@ -18,7 +26,7 @@ Vsel sel 0 0
 Vinject vref_core vref dc 0 ac 1
 
 * MACRO WITH THE CORE'S VREF BROKEN OUT
-XBIAS vdd 0 ibias en rng tail vcm vbs vref vbp vbpc vbnc vbn puf_bias
+XBIAS vdd 0 ibias en rng tail vcm vbs vref vrst vbp vbpc vbnc vbn puf_bias
 XPAIR0 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR1 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR2 vdd 0 vcm vcm tail x1 x2 sel puf_pair
@@ -35,8 +43,8 @@ XPAIR12 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR13 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR14 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XPAIR15 vdd 0 vcm vcm tail x1 x2 sel puf_pair
-XCORE vdd 0 tail x1 x2 vy voff vref_core vbs vbp vbpc vbnc vbn split yrst comp rng puf_core
-XLATCH vdd 0 vy voff strobe rng vbn bit puf_latch
+XCORE vdd 0 tail x1 x2 vy voff vref_core vrst vbs vbp vbpc vbnc vbn split chop yrst comp rng en puf_core
+XLATCH vdd 0 vy voff strobe vbn en bit puf_latch
 
 * LOOP BALANCE
 * Newton starts near the balance point, so a loop turned positive is measured there and not at a rail:

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Phase margin of the compensation loop from the closed-loop response in loop.txt."""
-
 import os
 import sys
 

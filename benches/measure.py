@@ -1,5 +1,3 @@
-"""Measurements shared by the command benches: crossing search, loop phase margin, worst-of picks."""
-
 import cmath
 import math
 
@@ -11,9 +9,10 @@ class MeasureError(RuntimeError):
 def find_crossing(function, start, step, increasing, tolerance, max_evaluations, value_tolerance=0.0):
     """Input at which a monotonic, possibly saturating function crosses zero.
 
-    The search steps away from START (doubling) until the sign changes, then
-    narrows the bracket by Illinois false position. It stops when the bracket is
-    narrower than TOLERANCE, or at a point whose value is within VALUE_TOLERANCE of zero.
+    The search steps away from START until the sign changes, each step at least
+    doubling and reaching a quarter past the secant's root, then narrows the bracket
+    by Illinois false position. It stops when the bracket is narrower than TOLERANCE,
+    or at a point whose value is within VALUE_TOLERANCE of zero.
     """
     if step <= 0 or tolerance <= 0 or max_evaluations < 2 or value_tolerance < 0:
         raise ValueError("step, tolerance and max_evaluations must be positive, value_tolerance not negative")
@@ -31,19 +30,23 @@ def find_crossing(function, start, step, increasing, tolerance, max_evaluations,
 
     # BRACKET
     low_x, low_y = start, evaluate(start)
-    if low_y == 0.0:
+    if abs(low_y) <= value_tolerance or low_y == 0.0:
         return start, history
     direction = -slope if low_y > 0 else slope
     distance = step
     while True:
         high_x = start + direction * distance
         high_y = evaluate(high_x)
-        if high_y == 0.0:
+        if abs(high_y) <= value_tolerance or high_y == 0.0:
             return high_x, history
         if (high_y > 0) != (low_y > 0):
             break
+        reach = 2.0 * distance
+        if high_y != low_y:
+            secant = high_x - high_y * (high_x - low_x) / (high_y - low_y)
+            reach = max(reach, 1.25 * (secant - start) * direction)
         low_x, low_y = high_x, high_y
-        distance *= 2.0
+        distance = min(reach, distance * 64.0)
 
     # ILLINOIS FALSE POSITION
     a_x, a_y, b_x, b_y = low_x, low_y, high_x, high_y

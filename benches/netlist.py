@@ -1,5 +1,3 @@
-"""The analog top's own instance list, wired into bench nodes, and the read timing of one bit."""
-
 import os
 import re
 
@@ -11,7 +9,7 @@ PERIOD = {1: 1e-6, 0: 1 / 32768}
 FIRST_BIT = {1: (16, 24, 8), 0: (2, 4, 2)}
 LATER_BIT = {1: (1, 12, 8), 0: (1, 4, 2)}
 BENCH_NODES = {"VDD": "vdd", "VSS": "0", "IBIAS": "ibias", "EN": "en", "RNG": "rng", "SPLIT": "split",
-               "YRST": "yrst", "COMP": "comp", "STROBE": "strobe", "BIT": "bit"}
+               "CHOP": "chop", "YRST": "yrst", "COMP": "comp", "STROBE": "strobe", "BIT": "bit"}
 
 
 def top_instances(path=TOP):
@@ -67,18 +65,30 @@ def control_source(name, node, level, edges, rise=2e-9, resistance="1k"):
             f"R{name} {name}_src {node} {resistance}\n")
 
 
+def bit_times(fast, start, count=1):
+    """Edge times of the first COUNT bits of a read whose EN rises at START, one dict per bit."""
+    period = PERIOD[fast]
+    bits = []
+    begin = start
+    for index in range(count):
+        reset, compensation, comparison = (FIRST_BIT if index == 0 else LATER_BIT)[fast]
+        select = begin + (reset + compensation + 1) * period
+        bits.append({
+            "reset": begin,
+            "yrst_end": begin + reset * period,
+            "chop": begin + (reset + compensation // 2) * period,
+            "comp_end": begin + (reset + compensation + 0.5) * period,
+            "select": select,
+            "strobe": select + (comparison - 0.5) * period,
+            "capture": select + comparison * period,
+            "period": period,
+        })
+        begin = select + comparison * period
+    return bits
+
+
 def first_bit_times(fast, start):
     """Edge times of the first bit from EN rising at START."""
-    period = PERIOD[fast]
-    reset, compensation, comparison = FIRST_BIT[fast]
-    comp_end = start + (reset + compensation + 0.5) * period
-    select = start + (reset + compensation + 1) * period
-    return {
-        "en": start,
-        "yrst_end": start + reset * period,
-        "comp_end": comp_end,
-        "select": select,
-        "strobe": select + (comparison - 0.5) * period,
-        "capture": select + comparison * period,
-        "period": period,
-    }
+    times = dict(bit_times(fast, start)[0])
+    times["en"] = start
+    return times

@@ -1,5 +1,3 @@
-"""An ngspice session driven through its pipe mode, so a search loads the models once."""
-
 import os
 import re
 import subprocess

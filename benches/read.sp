@@ -1,4 +1,4 @@
-puf16 read bench with the sequencer in d_cosim
+puf16 read bench with the sequencer in d_cosim and a planted key
 
 .include $ROOT/spice/puf16.sp
 
@@ -7,10 +7,15 @@ puf16 read bench with the sequencer in d_cosim
 .param n2 = {ncyc + 12}
 .param tedge = 5n
 .param rdrv = 1k
+.param plant = 1
+.csparam plant = {plant}
 .csparam tper = {tper}
 .csparam ncyc = {ncyc}
 .csparam n2 = {n2}
 .csparam vhalf = {0.5*vdd}
+
+* Trapezoidal integration made the supply current ring from point to point in LP, so the deck uses gear.
+.option method=gear
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
@@ -42,15 +47,15 @@ AIN [clk rst_n start range bit ksel] [d_clk d_rst_n d_start d_range d_bit d_ksel
 * d_cosim maps each vector most significant bit first.
 .model seq d_cosim simulation = "$ROOT/build/cosim/puf_seq_cosim.so" delay = 2n
 ASEQ [d_clk d_rst_n d_start d_range d_bit d_ksel]
-+ [d_en d_rng d_split d_yrst d_comp d_strobe d_done d_busy
++ [d_en d_rng d_split d_yrst d_comp d_strobe d_done d_chop
 + d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
 + d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 + d_kb7 d_kb6 d_kb5 d_kb4 d_kb3 d_kb2 d_kb1 d_kb0] seq
 
-AOUT [d_en d_rng d_split d_yrst d_comp d_strobe d_done
+AOUT [d_en d_rng d_split d_chop d_yrst d_comp d_strobe d_done
 + d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
 + d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0]
-+ [en_d rng_d split_d yrst_d comp_d strobe_d done
++ [en_d rng_d split_d chop_d yrst_d comp_d strobe_d done
 + sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d
 + sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] d2a
 
@@ -58,6 +63,7 @@ AOUT [d_en d_rng d_split d_yrst d_comp d_strobe d_done
 REN en_d en {rdrv}
 RRNG rng_d rng {rdrv}
 RSPLIT split_d split {rdrv}
+RCHOP chop_d chop {rdrv}
 RYRST yrst_d yrst {rdrv}
 RCOMP comp_d comp {rdrv}
 RSTROBE strobe_d strobe {rdrv}
@@ -80,7 +86,7 @@ RSEL15 sel15_d sel15 {rdrv}
 
 * MACRO
 XDUT vdd 0 ibias en rng sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
-+ sel12 sel13 sel14 sel15 split yrst comp strobe bit puf16
++ sel12 sel13 sel14 sel15 split chop yrst comp strobe bit puf16
 CBIT bit 0 2f
 
 .control
@@ -89,6 +95,28 @@ set wr_singlescale
 set wr_vecnames
 option numdgt = 7
 
+* PLANTED KEY
+* Threshold difference of each pair in mV, first device minus second. Each pair keeps the mean of its two
+* drawn delvto values, which carries the corner's own shift, and only the difference is set. planted.txt
+* keeps the values read back from the devices, and read_figures.py takes the expected key from it.
+if plant > 0
+  compose planted_mv values 1.5 (-2) 60 (-1.5) (-3) (-60) 1.5 5 (-10) 20 (-1.5) 3 40 (-20) 10 (-40)
+  echo "pair delvto1 delvto2" > planted.txt
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let drawn1 = @m.xdut.xpair{$k}.xm1.msky130_fd_pr__nfet_01v8[delvto]
+    let drawn2 = @m.xdut.xpair{$k}.xm2.msky130_fd_pr__nfet_01v8[delvto]
+    let mean = (drawn1 + drawn2) / 2
+    let shift = planted_mv[$k] * 0.5e-3
+    let new1 = mean + shift
+    let new2 = mean - shift
+    alter @m.xdut.xpair{$k}.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&new1
+    alter @m.xdut.xpair{$k}.xm2.msky130_fd_pr__nfet_01v8[delvto] = $&new2
+    let set1 = @m.xdut.xpair{$k}.xm1.msky130_fd_pr__nfet_01v8[delvto]
+    let set2 = @m.xdut.xpair{$k}.xm2.msky130_fd_pr__nfet_01v8[delvto]
+    echo "$k $&set1 $&set2" >> planted.txt
+  end
+end
+
 let tp = tper
 let tstop = (n2 + ncyc + 6) * tp
 let tstep = tp / 20
@@ -96,6 +124,8 @@ let tmax = tp / 4
 save v(clk) v(start) v(done) v(en) v(strobe) v(bit) v(xdut.vy) v(xdut.voff) i(vdd) i(vib)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 + v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
++ @m.xdut.xpair0.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xpair0.xm2.msky130_fd_pr__nfet_01v8[vth]
++ @m.xdut.xbias.xmr.msky130_fd_pr__nfet_01v8[vth]
 tran $&tstep $&tstop 0 $&tmax
 
 let isupply = -(i(vdd) + i(vib))
@@ -104,11 +134,33 @@ wrdata read.txt v(start) v(done) v(en)
 + v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
 + v(bit) v(clk) isupply
 
-* VY - VOFF at the first STROBE
+* IDLE CURRENT
+* one cycle before START, with the latch cleared by EN low
+let idle_from = 2 * tp
+let idle_to = 3 * tp
+meas tran i_idle avg isupply from=$&idle_from to=$&idle_to
+let i_idle_ua = i_idle * 1e6
+echo "i_idle_ua = $&i_idle_ua"
+
+* VY - VOFF AND THRESHOLDS AT THE FIRST STROBE
 let vdiff = v(xdut.vy) - v(xdut.voff)
+let vth_first = @m.xdut.xpair0.xm1.msky130_fd_pr__nfet_01v8[vth]
+let vth_second = @m.xdut.xpair0.xm2.msky130_fd_pr__nfet_01v8[vth]
+let vth_replica = @m.xdut.xbias.xmr.msky130_fd_pr__nfet_01v8[vth]
 meas tran vdiff_first find vdiff when v(strobe) = $&vhalf rise = 1
+meas tran vth1_first find vth_first when v(strobe) = $&vhalf rise = 1
+meas tran vth2_first find vth_second when v(strobe) = $&vhalf rise = 1
+meas tran vthr_first find vth_replica when v(strobe) = $&vhalf rise = 1
 let vdiff_mv = vdiff_first * 1e3
+let vth_pair0_m1_mv = vth1_first * 1e3
+let vth_pair0_m2_mv = vth2_first * 1e3
+let vth_replica_mv = vthr_first * 1e3
+let dvth_pair0_mv = (vth1_first - vth2_first) * 1e3
 echo "vdiff_mv = $&vdiff_mv"
+echo "vth_pair0_m1_mv = $&vth_pair0_m1_mv"
+echo "vth_pair0_m2_mv = $&vth_pair0_m2_mv"
+echo "vth_replica_mv = $&vth_replica_mv"
+echo "dvth_pair0_mv = $&dvth_pair0_mv"
 .endc
 
 .end

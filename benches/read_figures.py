@@ -15,6 +15,12 @@ NBITS = 16
 NOMINAL_READ_US = {"fast": 379.0, "lp": 129 / 32768.0 * 1e6}
 LATE_FACTOR = 1.1
 
+# PLANTED KEY
+# A pair whose first device has the higher threshold reads as 0, found in a read at tt with the
+# threshold difference planted by delvto. SIGN_OF_ONE is the sign of that difference for a 1.
+SIGN_OF_ONE = -1
+MIN_PLANTED_MV = 1.0
+
 
 class TableError(Exception):
     pass
@@ -88,6 +94,40 @@ def read_table(path):
     return cols
 
 
+def read_planted(path):
+    """Planted key from the bench's table of delvto values, one pair a line."""
+    if not os.path.isfile(path):
+        raise TableError("no planted-key table %s" % path)
+    with open(path) as fh:
+        lines = [line.split() for line in fh.read().splitlines() if line.strip()]
+    if not lines or [f.lower() for f in lines[0]] != ["pair", "delvto1", "delvto2"]:
+        raise TableError("%s: first line must be 'pair delvto1 delvto2'" % path)
+    diffs = {}
+    for lineno, fields in enumerate(lines[1:], 2):
+        if len(fields) != 3:
+            raise TableError("%s:%d: garbled line: %d fields, expected 3" % (path, lineno, len(fields)))
+        try:
+            pair = int(fields[0])
+            first, second = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise TableError("%s:%d: garbled line: %r" % (path, lineno, " ".join(fields)))
+        if not (math.isfinite(first) and math.isfinite(second)):
+            raise TableError("%s:%d: garbled line: non-finite value" % (path, lineno))
+        if not 0 <= pair < NBITS or pair in diffs:
+            raise TableError("%s:%d: pair %d out of range or repeated" % (path, lineno, pair))
+        diffs[pair] = (first - second) * 1e3
+    if len(diffs) != NBITS:
+        raise TableError("%s: %d pairs, expected %d" % (path, len(diffs), NBITS))
+    key = 0
+    for pair, diff in diffs.items():
+        if abs(diff) < MIN_PLANTED_MV:
+            raise TableError("%s: pair %d differs by %.4g mV, below %.1f mV, so no key was planted"
+                             % (path, pair, diff, MIN_PLANTED_MV))
+        if (diff > 0) == (SIGN_OF_ONE > 0):
+            key |= 1 << pair
+    return key, [diffs[k] for k in range(NBITS)]
+
+
 class Wave:
 
     def __init__(self, t, v):
@@ -155,7 +195,7 @@ def first_after(times, x, upto=None):
     return None
 
 
-def analyse(cols, vdd, t_read_max, tol, n_reads=None):
+def analyse(cols, vdd, t_read_max, tol, planted, n_reads=None):
     t = cols["time"]
     w = {c: Wave(t, cols[c]) for c in cols if c != "time"}
     t_end_table = t[-1]
@@ -234,18 +274,19 @@ def analyse(cols, vdd, t_read_max, tol, n_reads=None):
                     t_bit = max(t_bit, tc - prev)
             prev = tc
             vb = w["bit"].at(tc)
-            if vb >= 0.9 * vdd:
-                b = 1
-            elif vb <= 0.1 * vdd:
-                b = 0
-            else:
-                b = 1 if vb > 0.5 * vdd else 0
+            b = 1 if vb > 0.5 * vdd else 0
+            key |= b << k
+            if 0.1 * vdd < vb < 0.9 * vdd:
                 errors.append("%s: bit %d BIT at %.3g V at capture, not within 10%% of a rail"
                               % (name, k, vb))
-            key |= b << k
+            elif planted is not None and b != (planted >> k) & 1:
+                errors.append("%s: bit %d reads %d, planted %d" % (name, k, b, (planted >> k) & 1))
         keys.append(key)
-        if r > 0 and key != keys[0]:
-            errors.append("%s: key 0x%04X differs from read 1 key 0x%04X" % (name, key, keys[0]))
+    # without a planted key, later reads must repeat the first
+    if planted is None:
+        for r, key in enumerate(keys[1:], start=2):
+            if key != keys[0]:
+                errors.append("read %d: key 0x%04X differs from read 1, 0x%04X" % (r, key, keys[0]))
 
     first = reads[0]
     figs = {
@@ -270,6 +311,9 @@ def main(argv=None):
                     help="sets --t-read-max-us to %.1f x the nominal read of that range "
                          "(default from $SIGNOFF_FAST_RANGE)" % LATE_FACTOR)
     ap.add_argument("--reads", type=int, default=None, help="number of reads the table must hold")
+    ap.add_argument("--planted", default=None,
+                    help="planted-key table of the bench (default planted.txt beside the table); "
+                         "'none' for a read of the drawn key, judged by repeat-read equality")
     ap.add_argument("--tol-ns", type=float, default=100.0,
                     help="settling allowed after DONE before EN must be low, and for the last capture")
     args = ap.parse_args(argv)
@@ -301,9 +345,11 @@ def main(argv=None):
         t_max = LATE_FACTOR * NOMINAL_READ_US[range_name] * 1e-6
     else:
         return fail("give --t-read-max-us or --range")
+    planted_path = args.planted or os.path.join(os.path.dirname(os.path.abspath(args.table)), "planted.txt")
     try:
+        planted = None if args.planted == "none" else read_planted(planted_path)[0]
         cols = read_table(args.table)
-        figs, keys, errors = analyse(cols, vdd, t_max, args.tol_ns * 1e-9, args.reads)
+        figs, keys, errors = analyse(cols, vdd, t_max, args.tol_ns * 1e-9, planted, args.reads)
     except TableError as exc:
         return fail(str(exc))
     for e in errors:
@@ -312,6 +358,8 @@ def main(argv=None):
         print("%s = %.6g" % (name, figs[name]))
     print("read_errors = %d" % figs["read_errors"])
     print("reads = %d" % figs["reads"])
+    if planted is not None:
+        print("planted = 0x%04X" % planted)
     for i, k in enumerate(keys, 1):
         print("key%d = 0x%04X" % (i, k))
     return 0

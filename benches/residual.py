@@ -1,95 +1,185 @@
 #!/usr/bin/env python3
-"""Residual load offset after compensation, referred to the input, at the first bit's STROBE.
-
-Pair 0 is searched for VY = VOFF at STROBE with its drains straight and then crossed;
-the residual is half the difference of the two gate differentials.
-"""
-
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import netlist  # noqa: E402
-import ngpipe  # noqa: E402
+import ngshared  # noqa: E402
 import runenv  # noqa: E402
 
 STEP = 0.5e-3
-TOLERANCE = 2e-6
-VALUE_TOLERANCE = 1e-3
+NEAR_STEP = 0.1e-3
+TOLERANCE = 10e-6
+VALUE_TOLERANCE = 5e-3
 MAX_EVALUATIONS = 16
 SAME_DRAW = 1e-6
-MAX_STEP_PER_PERIOD = 4
-PAIR = "xpair0.xm{}.msky130_fd_pr__nfet_01v8"
+MAX_STEP_PER_PERIOD = 2
+RAIL_DRIVE = 30e-3
+DEVICE = "@m.xpair{}.xm{}.msky130_fd_pr__nfet_01v8"
+TAIL_UNITS = [f"@m.xbias.xt{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(10)]
 
 
 def deck(run, crossed):
-    times = netlist.first_bit_times(run.fast, start=1e-6)
+    first, later = netlist.bit_times(run.fast, start=1e-6, count=2)
     vdd = run.vdd
 
-    def pair0(nodes):
-        vdd_node, vss, _, _, tail, x1, x2, select = nodes
-        drains = [x2, x1] if crossed else [x1, x2]
-        return [vdd_node, vss, "gp0", "gn0", tail] + drains + [select]
+    def crossing(pair):
+        def nodes(words):
+            vdd_node, vss, _, _, tail, x1, x2, select = words
+            drains = [x2, x1] if crossed else [x1, x2]
+            return [vdd_node, vss, f"gp{pair}", f"gn{pair}", tail] + drains + [select]
+        return nodes
 
-    lines = [f"* residual offset, pair 0 drains {'crossed' if crossed else 'straight'}", run.preamble(),
-             f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Vrng rng 0 {run.fast * vdd}",
-             "* pair 0 gates on VCM plus and minus half the searched differential",
-             "Vgp gp0_src vcm 0", "Rgp gp0_src gp0 10k", "Vgn gn0_src vcm 0", "Rgn gn0_src gn0 10k"]
-    lines.append(netlist.control_source("en", "en", vdd, [(times["en"], 1)]))
-    lines.append(netlist.control_source("yrst", "yrst", vdd, [(times["en"], 1), (times["yrst_end"], 0)]))
-    lines.append(netlist.control_source("comp", "comp", vdd, [(times["en"], 1), (times["comp_end"], 0)]))
-    lines.append(netlist.control_source("split", "split", vdd, [(times["en"], 1), (times["select"], 0)]))
-    lines.append(netlist.control_source("sel0", "sel0", vdd, [(times["select"], 1)]))
-    lines.append(netlist.control_source("strobe", "strobe", vdd, [(times["strobe"], 1)]))
-    for k in range(1, 16):
+    lines = [f"* residual offset, bits 0 and 1, drains {'crossed' if crossed else 'straight'}", run.preamble(),
+             f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Vrng rng 0 {run.fast * vdd}"]
+    # GATE DRIVE
+    for pair in (0, 1):
+        lines += [f"Vgp{pair} gp{pair}_src vcm pwl(0 0 1 0)", f"Rgp{pair} gp{pair}_src gp{pair} 10k",
+                  f"Vgn{pair} gn{pair}_src vcm pwl(0 0 1 0)", f"Rgn{pair} gn{pair}_src gn{pair} 10k"]
+    # CONTROLS
+    lines.append(netlist.control_source("en", "en", vdd, [(first["reset"], 1)]))
+    yrst, comp, split, chop, strobe = [], [], [], [], []
+    for index, bit in enumerate((first, later)):
+        yrst += [(bit["reset"], 1), (bit["yrst_end"], 0)]
+        comp += [(bit["reset"] if index == 0 else bit["yrst_end"], 1), (bit["comp_end"], 0)]
+        split += [(bit["reset"], 1), (bit["select"], 0)]
+        chop += [(bit["chop"], 1), (bit["select"], 0)]
+        strobe += [(bit["strobe"], 1), (bit["capture"], 0)]
+        lines.append(netlist.control_source(f"sel{index}", f"sel{index}", vdd,
+                                            [(bit["select"], 1), (bit["capture"], 0)]))
+    for name, edges in (("yrst", yrst), ("comp", comp), ("split", split), ("chop", chop), ("strobe", strobe)):
+        lines.append(netlist.control_source(name, name, vdd, edges))
+    for k in range(2, 16):
         lines.append(f"Vsel{k} sel{k} 0 0")
-    lines.append(netlist.bench_netlist({"XPAIR0": pair0}))
+    lines.append(netlist.bench_netlist({"XPAIR0": crossing(0), "XPAIR1": crossing(1)}, path=run.top))
     lines.append(".end")
-    return "\n".join(lines) + "\n", times
+    return "\n".join(lines) + "\n", (first, later)
 
 
-def search(run, crossed, start=None):
-    text, times = deck(run, crossed)
+def drive(session, pair, vd, at):
+    """Pair PAIR's gates step to +-VD/2 around VCM just after AT, while the pair is still parked."""
+    for name, value in ((f"vgp{pair}", vd / 2), (f"vgn{pair}", -vd / 2)):
+        session.command(f"alter @{name}[pwl] = [ 0 0 {at + 10e-9:.9g} 0 {at + 30e-9:.9g} {value:.12g} ]")
+
+
+def comparison(session, pair, vd, fork, strobe):
+    """VY - VOFF just before STROBE, and the selected pair's share of the tail current there."""
+    def run(branch):
+        drive(branch, pair, vd, fork)
+        branch.run_to(strobe + 2e-9)
+        at = f"{strobe - 1e-9:.9g}"
+        selected = " + ".join(f"{DEVICE.format(pair, k)}[id]" for k in (1, 2))
+        figures = branch.values(f"let dvy = v(vy) - v(voff)\nmeas tran dvy_at find dvy at={at}\n"
+                                f"let share = ({selected}) / ({' + '.join(TAIL_UNITS)})\n"
+                                f"meas tran share_at find share at={at}", ["dvy_at", "share_at"])
+        return figures["dvy_at"], figures["share_at"]
+    return session.branch(run)
+
+
+def search(session, pair, start, increasing, fork, strobe, shares, step=STEP):
+    def evaluate(vd):
+        dvy, share = comparison(session, pair, vd, fork, strobe)
+        shares.append(share)
+        return dvy
+    root, history = measure.find_crossing(evaluate, start, step, increasing=increasing, tolerance=TOLERANCE,
+                                          value_tolerance=VALUE_TOLERANCE, max_evaluations=MAX_EVALUATIONS)
+    print("# history " + " ".join(f"{x*1e3:.4f}:{y:.3g}" for x, y in history))
+    return root, len(history)
+
+
+def roots(run, crossed, starts, setup="", probe=None):
+    """Roots of bit 0, and of bit 1 after bit 0 at each rail, in one deck; STARTS are warm starts.
+
+    SETUP holds control lines (alter) that run before the first analysis. PROBE, where given, has a
+    'saves' list of vectors and is called as PROBE(branch, pair, root, fork, times) at each root.
+    """
+    text, (first, later) = deck(run, crossed)
     name = "crossed" if crossed else "straight"
     path = os.path.join(run.folder, f"residual_{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    period = times["period"]
-    at = times["strobe"] - 1e-9
-    run_line = (f"tran {period / 50:.4g} {at + 2e-9:.6g} 0 {period / MAX_STEP_PER_PERIOD:.4g}\n"
-                f"let dvy = v(vy) - v(voff)\nmeas tran dvy_at find dvy at={at:.9g}")
-    with ngpipe.Session(path, run.folder, f"residual_{name}.log") as session:
-        session.command("set numdgt=12\nsave v(vy) v(voff)")
-
-        def evaluate(vd):
-            session.command(f"alter vgp = {vd / 2:.12g}\nalter vgn = {-vd / 2:.12g}")
-            return session.values(run_line, ["dvy_at"])["dvy_at"]
-
-        # the drawn threshold shifts, free of the operating point
+    period = first["period"]
+    fork0 = first["select"] - period / 4
+    fork1 = later["select"] - period / 4
+    increasing = not crossed
+    found, shares, count, probes = {}, [], 0, {}
+    with ngshared.Session(path, run.folder, f"residual_{name}.log") as session:
+        session.command("set numdgt=12\nsave v(vy) v(voff) "
+                        + " ".join(f"{DEVICE.format(p, k)}[id]" for p in (0, 1) for k in (1, 2))
+                        + " " + " ".join(TAIL_UNITS))
+        for index in range(0, len(probe.saves) if probe else 0, 8):
+            session.command("save " + " ".join(probe.saves[index:index + 8]))
+        if setup:
+            session.command(setup)
         session.command("op")
-        threshold = session.values(f"let dvth = @m.{PAIR.format(1)}[delvto] - @m.{PAIR.format(2)}[delvto]\n"
-                                   "print dvth", ["dvth"])["dvth"]
-        root, history = measure.find_crossing(evaluate, threshold if start is None else start, STEP,
-                                              increasing=not crossed, tolerance=TOLERANCE,
-                                              value_tolerance=VALUE_TOLERANCE,
-                                              max_evaluations=MAX_EVALUATIONS)
-    print(f"# {name}: {len(history)} transients, root {root * 1e3:.6f} mV")
-    return root, threshold, len(history)
+        lets = "\n".join(f"let dvth{p} = {DEVICE.format(p, 1)}[delvto] - {DEVICE.format(p, 2)}[delvto]"
+                         for p in (0, 1))
+        thresholds = session.values(lets + "\nprint dvth0 dvth1", ["dvth0", "dvth1"])
+        session.run_to(fork0, f"tran {period / 50:.4g} {later['strobe'] + 4e-9:.6g} 0 "
+                              f"{period / MAX_STEP_PER_PERIOD:.4g}")
+
+        start0 = starts.get("bit0", thresholds["dvth0"])
+        found["bit0"], used = search(session, 0, start0, increasing, fork0, first["strobe"], shares,
+                                     NEAR_STEP if starts else STEP)
+        count += used
+        # a second deck moves every root by about the same twice the residual
+        shift = found["bit0"] - starts["bit0"] if starts else 0.0
+        if probe:
+            probes["bit0"] = session.branch(lambda branch: probe(branch, 0, found["bit0"], fork0, first))
+        # the root sits about 2% beyond the drawn threshold difference, so pair 1 starts from the same ratio
+        ratio = found["bit0"] / thresholds["dvth0"] if abs(thresholds["dvth0"]) > 5e-3 else 1.0
+        start1 = thresholds["dvth1"] * min(max(ratio, 0.95), 1.05)
+
+        def later_bit(branch, sign):
+            # pair 0 drives VY to a rail, and pair 1 is searched from the paused state at fork1
+            drive(branch, 0, thresholds["dvth0"] + sign * RAIL_DRIVE, fork0)
+            branch.run_to(fork1)
+            rail = branch.values(f"meas tran rail find v(vy) at={first['strobe'] - 1e-9:.9g}\n"
+                                 f"meas tran reference find v(voff) at={first['strobe'] - 1e-9:.9g}",
+                                 ["rail", "reference"])
+            label = "after_high" if rail["rail"] > rail["reference"] else "after_low"
+            branch_shares = []
+            if label in starts:
+                root, used = search(branch, 1, starts[label] + shift, increasing, fork1, later["strobe"],
+                                    branch_shares, NEAR_STEP)
+            else:
+                root, used = search(branch, 1, start1, increasing, fork1, later["strobe"], branch_shares)
+            measured = branch.branch(lambda inner: probe(inner, 1, root, fork1, later)) if probe else None
+            return label, root, used, branch_shares, measured
+
+        for sign in (1, -1):
+            label, root, used, branch_shares, measured = session.branch(lambda branch: later_bit(branch, sign))
+            if measured is not None:
+                probes[label] = measured
+            if label in found:
+                raise measure.MeasureError(f"both rail drives left VY on the same side ({label})")
+            found[label] = root
+            count += used + 1
+            shares += branch_shares
+    print(f"# {name}: {count} comparisons, roots " + ", ".join(f"{k} {v * 1e3:.6f} mV" for k, v in found.items()))
+    return found, thresholds, shares, count, probes
 
 
 def main():
-    run = runenv.from_environment(__doc__)
-    straight, dvth_straight, count_straight = search(run, crossed=False)
-    crossed, dvth_crossed, count_crossed = search(run, crossed=True, start=straight)
-    print(f"dvth_straight_mv = {dvth_straight * 1e3:.6f}")
-    print(f"dvth_crossed_mv = {dvth_crossed * 1e3:.6f}")
-    if abs(dvth_straight - dvth_crossed) > SAME_DRAW:
-        print("the two decks drew different mismatch for pair 0", file=sys.stderr)
+    run = runenv.from_environment("Residual load offset at STROBE, bit 0 and bit 1 after each rail")
+    straight, dvth_straight, shares_straight, count_straight, _ = roots(run, False, {})
+    crossed, dvth_crossed, shares_crossed, count_crossed, _ = roots(run, True, straight)
+    for pair in (0, 1):
+        print(f"dvth{pair}_straight_mv = {dvth_straight[f'dvth{pair}'] * 1e3:.6f}")
+        print(f"dvth{pair}_crossed_mv = {dvth_crossed[f'dvth{pair}'] * 1e3:.6f}")
+    if any(abs(dvth_straight[key] - dvth_crossed[key]) > SAME_DRAW for key in dvth_straight):
+        print("the two decks drew different mismatch for pairs 0 and 1", file=sys.stderr)
         return 1
-    print(f"pair_offset_mv = {(straight + crossed) / 2 * 1e3:.6f}")
-    print(f"offset_mv = {(crossed - straight) / 2 * 1e3:.6f}")
-    print(f"transients = {count_straight + count_crossed}")
+    offsets = {}
+    for label in ("bit0", "after_high", "after_low"):
+        offsets[label] = (crossed[label] - straight[label]) / 2
+        print(f"pair_offset_{label}_mv = {(straight[label] + crossed[label]) / 2 * 1e3:.6f}")
+        print(f"offset_{label}_mv = {offsets[label] * 1e3:.6f}")
+    share = min(shares_straight + shares_crossed)
+    print(f"tail_share_pct = {share * 100:.4f}")
+    print(f"comparisons = {count_straight + count_crossed}")
+    print(f"offset_mv = {measure.worst(offsets.values()) * 1e3:.6f}")
     return 0
 
 

@@ -1,7 +1,6 @@
-"""Where a command bench finds its corner, models and cells: signoff's variables, or a local corner."""
-
 import argparse
 import glob
+import re
 import os
 import sys
 
@@ -12,6 +11,38 @@ import kit  # noqa: E402
 
 
 CELLS = ("puf_bias", "puf_pair", "puf_core", "puf_latch")
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "puf_core.spice")
+
+
+def cell_files(spice=None, core=None):
+    """The cells' netlists for a local run, with CORE in place of the schematic of puf_core."""
+    spice = spice or os.path.join(ROOT, "spice")
+    paths = [core if cell == "puf_core" and core else os.path.join(spice, cell + ".sp") for cell in CELLS]
+    for path in paths:
+        if not os.path.exists(path):
+            raise FileNotFoundError(path)
+    if core and os.path.getmtime(core) < os.path.getmtime(os.path.join(spice, "puf_core.sp")):
+        raise RuntimeError(f"{core} is older than the schematic of puf_core; extract it again (make extract)")
+    return paths
+
+
+def local_deck(path, header, fast, core=None, params=None):
+    """A sign-off deck made runnable outside signoff: HEADER, the range, the cells and the deck's body.
+
+    PARAMS replaces the value of each named .param line of the deck.
+    """
+    with open(os.path.join(ROOT, path)) as handle:
+        title, *body = handle.read().splitlines()
+    lines = [title, header.rstrip("\n"), f".param fast_range={fast}"]
+    lines += [f".include {cell}" for cell in cell_files(core=core)]
+    for line in body:
+        if re.match(r"\.include\s+\$ROOT/spice/", line, re.I):
+            continue
+        match = re.match(r"\.param\s+(\w+)\s*=", line, re.I)
+        if match and params and match.group(1) in params:
+            line = f".param {match.group(1)} = {params[match.group(1)]}"
+        lines.append(line.replace("$ROOT", ROOT))
+    return "\n".join(lines) + "\n"
 
 
 def defined_cells(path):
@@ -33,8 +64,9 @@ def range_flag(text):
 
 
 class Run:
-    def __init__(self, folder, header, netlist, corner, vdd, temp, seed, fast):
+    def __init__(self, folder, header, netlist, corner, vdd, temp, seed, fast, spice=None):
         self.folder, self.header, self.netlist = folder, header, netlist
+        self.top = os.path.join(spice or os.path.join(ROOT, "spice"), "puf16.sp")
         self.corner, self.vdd, self.temp, self.seed, self.fast = corner, vdd, temp, seed, fast
 
     def cells(self):
@@ -53,10 +85,14 @@ class Run:
 def from_environment(description):
     """The run that signoff describes, or with --corner the same for a designer's own run."""
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--corner", choices=sorted(kit.CORNERS), help="local run without signoff")
+    parser.add_argument("--corner", choices=sorted({**kit.CORNERS, **kit.CROSSINGS}),
+                        help="local run without signoff")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--fast", type=int, choices=[0, 1], default=1)
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "local"))
+    parser.add_argument("--spice", default=os.path.join(ROOT, "spice"), help="folder of the cells for a local run")
+    parser.add_argument("--core", default=None,
+                        help=f"puf_core netlist for a local run, for example {EXTRACTED} (default: the schematic)")
     args = parser.parse_args()
     if args.corner is None:
         try:
@@ -70,15 +106,15 @@ def from_environment(description):
             if not os.path.exists(path):
                 raise FileNotFoundError(path)
         return run
-    folder = os.path.join(args.folder, f"{args.corner}_fast{args.fast}_seed{args.seed}")
+    folder = os.path.join(os.path.abspath(args.folder), f"{args.corner}_fast{args.fast}_seed{args.seed}")
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write(kit.corner_header(args.corner, mismatch=True, seed=args.seed))
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        for cell in sorted(glob.glob(os.path.join(ROOT, "spice", "puf_*.sp"))):
-            with open(cell) as source:
+        for path in cell_files(args.spice, args.core):
+            with open(path) as source:
                 handle.write(source.read())
-    spec = kit.CORNERS[args.corner]
-    return Run(folder, header, netlist, args.corner, spec["vdd"], spec["temp"], args.seed, args.fast)
+    spec = {**kit.CORNERS, **kit.CROSSINGS}[args.corner]
+    return Run(folder, header, netlist, args.corner, spec["vdd"], spec["temp"], args.seed, args.fast, args.spice)

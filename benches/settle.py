@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Settling time after the enable edge, from an ngspice wrdata table written by benches/bias.sp."""
-
 import argparse
 import math
 import os
@@ -8,6 +6,10 @@ import re
 import sys
 
 TABLE = "bias_settle.txt"
+EDGES = ("v(xbias.boost)",)
+MAX_STEP = 5e-9
+BEFORE = 50e-9
+AFTER = 300e-9
 
 
 class SettleError(RuntimeError):
@@ -56,6 +58,27 @@ def rising_edge(time, values):
     raise SettleError("enable never rises")
 
 
+def crossings(time, values, level):
+    """Times at which VALUES crosses LEVEL, in either direction."""
+    found = []
+    for k in range(1, len(values)):
+        low, high = sorted((values[k - 1], values[k]))
+        if low < level <= high and values[k] != values[k - 1]:
+            fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
+            found.append(time[k - 1] + fraction * (time[k] - time[k - 1]))
+    return found
+
+
+def edge_step(time, edges, before, after):
+    """Longest time step that touches the span from BEFORE ahead of each edge to AFTER past it."""
+    longest = 0.0
+    for edge in edges:
+        for k in range(1, len(time)):
+            if time[k] >= edge - before and time[k - 1] <= edge + after:
+                longest = max(longest, time[k] - time[k - 1])
+    return longest
+
+
 def final_value(time, values, share):
     """Time average over the last SHARE of the record."""
     start = time[-1] - share * (time[-1] - time[0])
@@ -97,12 +120,15 @@ def label(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Settling time after the enable edge, from the table of the bias bench")
     parser.add_argument("table", nargs="?", help=f"table file (default $SIGNOFF_DIR/{TABLE})")
     parser.add_argument("--enable", default="v(en)", help="column of the enable input")
     parser.add_argument("--tolerance", type=float, default=0.01)
     parser.add_argument("--share", type=float, default=0.02, help="share of the record that gives the final value")
     parser.add_argument("--min-record-us", type=float, default=0.0, help="fail when the record after the edge is shorter")
+    parser.add_argument("--edge", action="append", help=f"logic column whose edges must be resolved (default {EDGES})")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="longest time step allowed around an edge, s")
+    parser.add_argument("--no-edge-check", action="store_true", help="leave the time step around edges unchecked")
     args = parser.parse_args(argv)
 
     path = args.table
@@ -116,14 +142,33 @@ def main(argv=None):
         names, columns = read_table(path)
         if args.enable not in columns:
             raise SettleError(f"{path}: no column {args.enable!r} in {names}")
-        signals = [name for name in names[1:] if name != args.enable]
+        edge_columns = [] if args.no_edge_check else list(args.edge or EDGES)
+        for name in edge_columns:
+            if name not in columns:
+                raise SettleError(f"{path}: no edge column {name!r} in {names}")
+        signals = [name for name in names[1:] if name != args.enable and name not in edge_columns]
         if not signals:
-            raise SettleError(f"{path}: no signal beside time and enable")
+            raise SettleError(f"{path}: no signal beside time, enable and edges")
         time = columns[names[0]]
         edge = rising_edge(time, columns[args.enable])
         record_us = 1e6 * (time[-1] - edge)
         if record_us < args.min_record_us:
             raise SettleError(f"record after the edge is {record_us:.3g} us, shorter than {args.min_record_us:.3g} us")
+
+        # SWITCHING EDGES RESOLVED
+        if not args.no_edge_check:
+            level = 0.5 * columns[args.enable][-1]
+            edges = [edge]
+            for name in edge_columns:
+                found = crossings(time, columns[name], level)
+                if not found:
+                    raise SettleError(f"{path}: {name} never switches")
+                edges += found
+            step = edge_step(time, edges, BEFORE, AFTER)
+            if step > args.max_step:
+                raise SettleError(f"a step of {1e9 * step:.3g} ns near a switching edge, longer than "
+                                  f"{1e9 * args.max_step:.3g} ns")
+
         results = []
         for name in signals:
             final, seconds = settle_time(time, columns[name], edge, args.tolerance, args.share)
@@ -138,6 +183,9 @@ def main(argv=None):
         print(f"t_settle_{label(name)}_us = {microseconds:.4g}")
         print(f"final_{label(name)} = {final:.6g}")
     print(f"record_us = {record_us:.4g}")
+    if not args.no_edge_check:
+        print(f"edges = {len(edges)}")
+        print(f"edge_step_ns = {1e9 * step:.4g}")
     return 0
 
 

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's 1.8 V devices, swept in ngspice at the project's corners.
-
-Run as a script to write build/gmid/DEVICE_CORNER.csv; import to look sizes up.
-"""
-
 import argparse
 import csv
 import os
@@ -123,7 +118,7 @@ def lookup(device, corner, length, gm_id):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="gm/ID tables of the kit's 1.8 V devices, swept in ngspice at the project's corners")
     parser.add_argument("--corner", action="append", choices=sorted(kit.CORNERS))
     parser.add_argument("--device", action="append", choices=sorted(DEVICES))
     args = parser.parse_args()

@@ -1,5 +1,3 @@
-"""SKY130 model headers for decks that the project writes itself."""
-
 import os
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -9,6 +7,17 @@ CORNERS = {
     "tt": {"process": "tt", "vdd": 1.80, "temp": 27, "rc": "typical"},
     "ss_cold": {"process": "ss", "vdd": 1.62, "temp": -40, "rc": "high"},
     "ff_hot": {"process": "ff", "vdd": 1.98, "temp": 85, "rc": "low"},
+}
+
+# crossings that the specification's ranges allow beyond the CI corners, run outside CI
+CROSSINGS = {
+    "ss_hot": {"process": "ss", "vdd": 1.62, "temp": 85, "rc": "high"},
+    "ff_cold_low": {"process": "ff", "vdd": 1.62, "temp": -40, "rc": "low"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.62, "temp": 85, "rc": "low"},
+    "ss_cold_low_rc": {"process": "ss", "vdd": 1.62, "temp": -40, "rc": "low"},
+    "ff_hot_high_rc": {"process": "ff", "vdd": 1.98, "temp": 85, "rc": "high"},
+    "sf_cold_low": {"process": "sf", "vdd": 1.62, "temp": -40, "rc": "typical"},
+    "fs_cold_low": {"process": "fs", "vdd": 1.62, "temp": -40, "rc": "typical"},
 }
 
 MODEL_FILES = ["models_global", "models_fet", "models_bjt", "models_diodes",
@@ -50,6 +59,6 @@ def header(process, rc="typical", mismatch=False, seed=None):
 
 def corner_header(corner, mismatch=False, seed=None):
     """Header, temperature and supply of one of the project's corners."""
-    spec = CORNERS[corner]
+    spec = CORNERS[corner] if corner in CORNERS else CROSSINGS[corner]
     return (header(spec["process"], spec["rc"], mismatch, seed)
             + f".temp {spec['temp']}\n.param vdd={spec['vdd']}\n")

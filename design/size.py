@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Operating points of the pair and core devices from the gm/ID tables, with the budgets they serve."""
-
 import argparse
 import math
 import os
@@ -48,7 +46,7 @@ def operating_point(device, corner, width, length, sections, current):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Operating points of the pair and core devices from the gm/ID tables, with the budgets they serve')
     parser.add_argument("--corner", default="tt", choices=["tt", "ss_cold", "ff_hot"])
     args = parser.parse_args()
     points = {}

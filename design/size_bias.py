@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
-"""Sizes of puf_bias from the gm/ID tables, with the reason for each."""
-
 import numpy as np
 
 from gmid import load
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VDD = {"tt": 1.80, "ss_cold": 1.62, "ff_hot": 1.98}
-BOOST_S = 15e-6
+TEMP = {"tt": 27, "ss_cold": -40, "ff_hot": 85}
+# the bias bench reads the boost's end 1 to 3 us later than this estimate, 7.4 to 9.4 us at the three corners
+TIMER_CAP = 0.62e-12
+TIMER_CURRENT = 100e-9
+FIRST_RESET = 16e-6
+# the replica's source sits on TR with its body on VSS; an operating point of puf_bias puts VBSI 50 to 60 mV
+# above the table's VGS, which is taken at VSB = 0
+REPLICA_BODY_V = 0.06
 
 
 def point(device, corner, length, width, current):
@@ -32,6 +37,25 @@ def stacked(device, corner, sections, length, width, current):
 
 def line(name, text):
     print(f"{name:8s} {text}")
+
+
+def trip(corner, vdd):
+    """Input level at which the timer's L 1 inverter switches, from the two tables at VDS 0.6 V."""
+    levels = np.linspace(0.2, vdd - 0.2, 200)
+    balance = []
+    for level in levels:
+        pull_down = point_at_vgs("nfet_01v8", corner, 1, level)
+        pull_up = point_at_vgs("pfet_01v8", corner, 1, vdd - level)
+        balance.append(np.log(pull_down / pull_up))
+    return float(np.interp(0.0, balance, levels))
+
+
+def point_at_vgs(device, corner, length, vgs):
+    """Current per um width at VGS, from the table at LENGTH."""
+    table = load(device, corner)
+    pick = np.isclose(table["l"], length)
+    order = np.argsort(table["vgs"][pick])
+    return float(np.exp(np.interp(vgs, table["vgs"][pick][order], np.log(table["id_w"][pick][order]))))
 
 
 def main():
@@ -70,19 +94,30 @@ def main():
         line("XMR", f"pair device 0.42/0.15 at 25 nA: VGS {pair['vgs']:.3f} V without body effect, VCM near {tail + pair['vgs']:.2f} V")
 
         split = stacked("nfet_01v8", corner, 4, 20, 0.5, 25e-9)
-        shift_s = point("nfet_01v8_lvt", corner, 0.5, 2.0, 25e-9)
-        vbs = tail + split["vgs"]
-        line("XSRA", f"splitter unit 0.5 x 4L20 at 25 nA: VGS {split['vgs']:.3f} V without body effect, VBS near {vbs:.2f} V")
-        line("XSF0", f"lvt 2/0.5 at 25 nA, body on source: VGS {shift_s['vgs']:.3f} V, so XPBSB keeps {vdd - vbs - shift_s['vgs']:.2f} V")
-        line("XSF", "lvt 4/0.5 at 50 nA, the VBN unit XSOL as its load: the density of XSF0, so VBS follows VBSI")
+        vbs = tail + split["vgs"] + REPLICA_BODY_V
+        line("XSRA", f"splitter unit 0.5 x 4L20 at 25 nA: VGS {split['vgs']:.3f} V and {REPLICA_BODY_V:.2f} V of body effect,"
+             f" VBS near {vbs:.2f} V")
+
+        level_shift = point("nfet_01v8_lvt", corner, 0.5, 4.0, 25e-9)
+        source = point("pfet_01v8", corner, 2, 1.0, 25e-9)
+        headroom = vdd - vbs - level_shift["vgs"]
+        knee = 4 * 8.617e-5 * (TEMP[corner] + 273.15)
+        line("XSF0", f"lvt 4/0.5 at 25 nA, body on source: VGS {level_shift['vgs']:.3f} V, so XPBS keeps {headroom:.2f} V")
+        line("XPBS", f"pfet 1/2 at 25 nA from the XDBS pair: gm/ID {source['gm_id']:.1f}, VSG {source['vgs']:.3f} V,"
+             f" knee near 4 kT/q = {knee:.3f} V{'' if headroom > knee else ', OUT OF SATURATION'}")
+        line("XSF", "lvt 8/0.5 at 50 nA, the VBN unit XSOL as its load: the density of XSF0, so VBS follows VBSI")
 
         half = stacked("pfet_01v8_lvt", corner, 4, 20, 0.42, 25e-9)
         line("XRTA", f"lvt pfet 4 legs of 0.42 x 4L20 diode: VSG {half['vgs']:.3f} V at 25 nA a leg against VDD/2 = {vdd / 2:.3f} V;"
-             f" gm/ID {half['gm_id']:.1f}, six more legs in the fast range, thirty in the start-up boost")
+             f" gm/ID {half['gm_id']:.1f}, six more legs in the fast range")
+        line("XRSTA", "VRST copies the four VREF legs; the fast range adds XRSTX, one 2.52/4 leg pair, and the boost"
+             " puts 2.52/4 on VRST and 0.84/4 on VREF")
 
-        timer = 50e-9 * BOOST_S / (vdd / 2)
-        line("XCTD", f"{timer * 1e12:.2f} pF takes the timer from VDD to VDD/2 in {BOOST_S * 1e6:.0f} us at the 50 nA unit"
-             f" (drawn as 0.83 pF)")
+        threshold = trip(corner, vdd)
+        boost = TIMER_CAP * (vdd - threshold) / TIMER_CURRENT
+        line("XCTD", f"{TIMER_CAP * 1e12:.2f} pF at {TIMER_CURRENT * 1e9:.0f} nA from VDD to the inverter's {threshold:.2f} V:"
+             f" the boost ends {boost * 1e6:.1f} us after EN, {(FIRST_RESET - boost) * 1e6:.1f} us before the first fast"
+             " reset ends")
 
 
 if __name__ == "__main__":

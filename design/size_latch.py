@@ -2,7 +2,10 @@
 """Sizes of puf_latch from the gm/ID tables, each printed with its reason."""
 
 import os
+import re
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
@@ -10,16 +13,17 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 from gmid import load  # noqa: E402
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 UNIT_CURRENT = 50e-9
-FAST_UNITS = 10
 UNIT = {"w": 0.42, "l": 8}
-FOLLOWER = {"device": "nfet_01v8_lvt", "w": 1.0, "l": 0.3}
+FOLLOWER = {"device": "nfet_01v8_lvt", "w": 16.0, "l": 0.15}
 PAIR = {"device": "pfet_01v8_lvt", "w": 1.0, "l": 0.35}
 TAIL = {"device": "pfet_01v8", "w": 2.0, "l": 0.15}
 VY_SWING = 0.25
 VY_CAP = 50e-15
 MIM_DENSITY = 2e-15
-KICK_LIMIT = 0.06
+KICK_LIMIT = 0.025
 
 
 def at_density(device, corner, length, current_per_width):
@@ -44,28 +48,75 @@ def at_gate(device, corner, length, vgs):
     return {name: float(np.interp(vgs, table["vgs"][pick], values[pick])) for name, values in table.items()}
 
 
+def follower_headroom(corner):
+    """FY and the sink's margin above VDsat with VY at VREF - VY_SWING, from an operating point of puf_latch."""
+    spec = {**kit.CORNERS, **kit.CROSSINGS}[corner]
+    probe = "@m.xdut.xby.msky130_fd_pr__nfet_01v8"
+    deck = f"""* follower headroom of puf_latch at {corner}
+{kit.corner_header(corner)}
+.include {os.path.join(ROOT, "spice", "puf_latch.sp")}
+Vdd vdd 0 {{vdd}}
+Ibn 0 vbn 50n
+XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Vy vy 0 {{vdd/2 - {VY_SWING}}}
+Voff voff 0 {{vdd/2 - {VY_SWING}}}
+Vstrobe strobe 0 0
+Vrng rng 0 0
+Ven en 0 {{vdd}}
+XDUT vdd 0 vy voff strobe rng vbn en bit puf_latch
+.control
+set num_threads=1
+op
+print v(xdut.fy) {probe}[vdsat] {probe}[id]
+alter vy = {spec['vdd'] / 2}
+op
+print {probe}[id]
+.endc
+.end
+"""
+    with tempfile.TemporaryDirectory() as work:
+        path = os.path.join(work, "headroom.sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        result = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True, timeout=300)
+    values = re.findall(r"^\S+\s*=\s*(\S+)$", result.stdout, re.M)
+    if result.returncode != 0 or len(values) != 4:
+        raise RuntimeError(f"headroom run failed at {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    fy, vdsat, low, mid = (float(v) for v in values)
+    return fy, fy - vdsat, low / mid
+
+
 def main():
     print("# FOLLOWER BIAS UNIT")
+    sinks = {}
     for corner in kit.CORNERS:
         unit = at_density("nfet_01v8", corner, UNIT["l"], UNIT_CURRENT / UNIT["w"])
+        sinks[corner] = unit
         print(f"{corner:8s} nfet_01v8 {UNIT['w']}/{UNIT['l']} at 50 nA: VGS {unit['vgs']:.3f} V, "
               f"gm/ID {unit['gm_id']:.1f}, VDsat {unit['vdsat'] * 1e3:.0f} mV")
-    print(f"reason: the same device as the VBN diode, so each unit copies 50 nA; FY must stay above VDsat.\n"
-          f"        LP one unit a side (50 nA), fast {FAST_UNITS} units a side (500 nA), nine switched by gate.\n")
+    print("reason: the same device as the VBN diode, so each unit copies 50 nA; FY must stay above VDsat.\n"
+          "        One unit a side in both ranges, because ten units in the fast range put the follower\n"
+          "        in moderate inversion and its output near ground.\n")
 
     print("# SOURCE FOLLOWERS")
     device, width, length = FOLLOWER["device"], FOLLOWER["w"], FOLLOWER["l"]
     for corner, spec in kit.CORNERS.items():
         vref = spec["vdd"] / 2
-        for label, current in (("LP", UNIT_CURRENT), ("fast", FAST_UNITS * UNIT_CURRENT)):
-            point = at_density(device, corner, length, current / width)
-            low = vref - VY_SWING - point["vgs"]
-            high = vref + VY_SWING - point["vgs"]
-            print(f"{corner:8s} {label:4s} {device} {width}/{length}: VGS {point['vgs']:.3f} V, "
-                  f"gm/ID {point['gm_id']:.1f}, FY {low:.2f}..{high:.2f} V before body effect")
+        point = at_density(device, corner, length, UNIT_CURRENT / width)
+        low = vref - VY_SWING - point["vgs"]
+        high = vref + VY_SWING - point["vgs"]
+        margin = low - sinks[corner]["vdsat"]
+        print(f"{corner:8s} {device} {width}/{length}: VGS {point['vgs']:.3f} V, gm/ID {point['gm_id']:.1f}, "
+              f"FY {low:.2f}..{high:.2f} V, sink {margin * 1e3:.0f} mV above VDsat at VREF - {VY_SWING} V")
+    print(f"The tables are taken at VDS 0.6 V. The follower sees about 1.5 V, and at L 0.15 its threshold is lower\n"
+          f"there, so operating points of puf_latch at VY = VOFF = VREF - {VY_SWING} V give the real margin:")
+    for corner in {**kit.CORNERS, **kit.CROSSINGS}:
+        fy, margin, ratio = follower_headroom(corner)
+        print(f"{corner:15s} FY {fy * 1e3:4.0f} mV, sink {margin * 1e3:4.0f} mV above VDsat, "
+              f"{100 * ratio:.1f}% of its current at VREF")
     gate = at_density(device, "tt", length, UNIT_CURRENT / width)["cgg_w"] * width
-    print(f"reason: low threshold keeps FY above ground at VY = VREF - 0.25 V; gate {gate * 1e15:.1f} fF "
-          f"is {100 * gate / VY_CAP:.0f}% of VY's 50 fF. Body effect lowers FY by a further 0.05-0.1 V.\n")
+    print(f"reason: weak inversion at 50 nA keeps the sinks saturated across VREF +- {VY_SWING} V at every corner;\n"
+          f"        gate {gate * 1e15:.1f} fF on VY's 50 fF, mostly bootstrapped by the follower.\n")
 
     print("# STRONGARM INPUT PAIR")
     device, width, length = PAIR["device"], PAIR["w"], PAIR["l"]
@@ -84,9 +135,9 @@ def main():
 
     print("# KICK CAPACITORS ON FY AND FOFF")
     print(f"gate charge {charge * 1e15:.1f} fC into FY within {KICK_LIMIT * 1e3:.0f} mV needs {cap * 1e15:.0f} fF, "
-          f"a cap_mim_m3_1 about {side:.1f} um square; 5 x 5 um is used")
-    print("reason: the charge lands on FY and FOFF alike and the follower's small gate-source capacitance\n"
-          "        passes only a little of it to VY, so a stiffer FY lowers the VY kick.\n")
+          f"a cap_mim_m3_1 about {side:.1f} um square; 7 x 7 um is used")
+    print("reason: the charge lands on FY and FOFF alike, but the wide follower passes part of it to VY (50 fF)\n"
+          "        and only a little to VOFF (1 pF), so a stiffer FY keeps the latch's offset and the VY kick low.\n")
 
     print("# TAIL SWITCH")
     device, width, length = TAIL["device"], TAIL["w"], TAIL["l"]

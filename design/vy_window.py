@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Saturation window of VY and the tail's headroom at the lowest supply, both temperature ends."""
-
 import glob
 import os
 import re

@@ -53,11 +53,13 @@ def read_lines(t0, first_cycles, bit_cycles, key, bit_level=None, done=True, en_
     t_end = captures[-1] + 10e-9
     done_edges = [(t_end, VDD), (t_end + 3 * PERIOD, 0.0)] if done else []
     en_edges = [(t0 + 5e-9, VDD), (t_end + en_extra, 0.0)]
-    return {"sel": sel, "bit": bit, "done": done_edges, "en": en_edges, "t_end": t_end, "captures": captures}
+    return {"sel": sel, "bit": bit, "done": done_edges, "en": en_edges, "t_end": t_end, "captures": captures,
+            "key": key}
 
 
-def write_table(path, reads, i_read=2e-6, i_idle=10e-6):
-    """Write a wrdata-style table of the given reads (list of read_lines results with their t0)."""
+def write_table(path, reads, i_read=2e-6, i_idle=10e-6, planted=None):
+    """Write a wrdata-style table of the given reads (list of read_lines results with their t0), and beside it
+    a planted-key table of PLANTED (default the first read's key)."""
     start, done, en, bit = [], [], [], []
     sel = [[] for _ in range(16)]
     for t0, lines in reads:
@@ -98,6 +100,22 @@ def write_table(path, reads, i_read=2e-6, i_idle=10e-6):
             row += [sample(lines["sel%d" % k], time) for k in range(16)]
             row += [sample(lines["bit"], time), sample(lines["clk"], time), supply(time)]
             handle.write(" ".join("%.12e" % value for value in row) + "\n")
+    write_planted(os.path.dirname(str(path)), reads[0][1]["key"] if planted is None else planted)
+    return path
+
+
+def write_planted(folder, key, smallest_mv=1.5, name="planted.txt"):
+    """Planted-key table whose pairs read as KEY, with pair 0 at the smallest difference."""
+    lines = ["pair delvto1 delvto2"]
+    for k in range(16):
+        magnitude = (smallest_mv if k == 0 else 1.5 + 4 * k) * 1e-3
+        one = (key >> k) & 1
+        diff = magnitude * read_figures.SIGN_OF_ONE * (1 if one else -1)
+        mean = 0.062 - 0.01 * k
+        lines.append("%d %.7g %.7g" % (k, mean + diff / 2, mean - diff / 2))
+    path = os.path.join(str(folder), name)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
     return path
 
 
@@ -163,6 +181,18 @@ def test_two_equal_reads(tmp_path, capsys):
     assert values["key2"] == "0x4E35"
 
 
+@pytest.mark.parametrize("second", [KEY, KEY ^ 0x0100])
+def test_drawn_key_repeats(tmp_path, capsys, second):
+    # without a planted key, the second read is held to the first, whatever the key
+    t0, t1 = 4 * PERIOD, 400 * PERIOD
+    path = write_table(tmp_path / "drawn.txt", [(t0, read_lines(t0, 49, FAST_BITS, KEY)),
+                                               (t1, read_lines(t1, 49, FAST_BITS, second))], planted=0x1234)
+    code, values, err = figures(capsys, path, "--reads", "2", "--planted", "none")
+    assert code == 0, err
+    assert values["read_errors"] == ("0" if second == KEY else "1")
+    assert "planted" not in values
+
+
 def test_start_during_read_is_ignored(tmp_path, capsys):
     t0 = 4 * PERIOD
     read = read_lines(t0, 49, FAST_BITS, KEY)
@@ -174,21 +204,54 @@ def test_start_during_read_is_ignored(tmp_path, capsys):
 
 
 # READ ERRORS
-@pytest.mark.parametrize("case", ["no_done", "half_bit", "en_after_done", "second_differs"])
+@pytest.mark.parametrize("case", ["no_done", "half_bit", "en_after_done", "second_flipped", "first_flipped"])
 def test_one_read_error(tmp_path, capsys, case):
     t0, t1 = 4 * PERIOD, 400 * PERIOD
+    planted = None
     if case == "no_done":
         reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY, done=False))]
     elif case == "half_bit":
         reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY, bit_level={5: 0.5 * VDD}))]
     elif case == "en_after_done":
         reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY, en_extra=5 * PERIOD))]
-    else:
+    elif case == "second_flipped":
         reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY)), (t1, read_lines(t1, 49, FAST_BITS, KEY ^ 0x0100))]
-    path = write_table(tmp_path / (case + ".txt"), reads)
+    else:
+        reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY ^ 0x0001)), (t1, read_lines(t1, 49, FAST_BITS, KEY))]
+        planted = KEY
+    path = write_table(tmp_path / (case + ".txt"), reads, planted=planted)
     code, values, err = figures(capsys, path)
     assert code == 0, err
     assert values["read_errors"] == "1", err
+
+
+def test_every_wrong_bit_counts(tmp_path, capsys):
+    # three bits off the planted key in both reads
+    t0, t1 = 4 * PERIOD, 400 * PERIOD
+    wrong = KEY ^ 0x8012
+    reads = [(t0, read_lines(t0, 49, FAST_BITS, wrong)), (t1, read_lines(t1, 49, FAST_BITS, wrong))]
+    path = write_table(tmp_path / "wrong.txt", reads, planted=KEY)
+    code, values, err = figures(capsys, path)
+    assert code == 0, err
+    assert values["read_errors"] == "6"
+    assert values["planted"] == "0x%04X" % KEY
+    assert values["key1"] == values["key2"] == "0x%04X" % wrong
+
+
+def test_planted_sign(tmp_path, capsys):
+    # a pair whose first device sits 1.5 mV above the second reads 0, and 1 the other way round
+    path = good_table(tmp_path)
+    lines = ["pair delvto1 delvto2", "0 0.0635 0.062", "1 0.0605 0.062"]
+    lines += ["%d 0.05 0.04" % k for k in range(2, 16)]
+    (tmp_path / "planted.txt").write_text("\n".join(lines) + "\n")
+    key, diffs = read_figures.read_planted(str(tmp_path / "planted.txt"))
+    assert key == 0x0002
+    assert diffs[0] == pytest.approx(1.5, abs=1e-9)
+    assert diffs[1] == pytest.approx(-1.5, abs=1e-9)
+    assert diffs[2] == pytest.approx(10.0, abs=1e-9)
+    code, values, err = figures(capsys, path)
+    assert code == 0, err
+    assert values["planted"] == "0x0002"
 
 
 def test_late_done(tmp_path, capsys):
@@ -252,6 +315,44 @@ def test_garbled_line(tmp_path, damage):
     assert done.stdout == ""
 
 
+
+
+@pytest.mark.parametrize("damage", ["absent", "header", "word", "short", "repeated", "missing", "small"])
+def test_bad_planted_table(tmp_path, damage):
+    path = good_table(tmp_path)
+    planted = tmp_path / "planted.txt"
+    lines = planted.read_text().splitlines()
+    if damage == "absent":
+        planted.unlink()
+    else:
+        if damage == "header":
+            lines[0] = "pair delvto"
+        elif damage == "word":
+            lines[4] = "3 0.05x 0.04"
+        elif damage == "short":
+            lines[4] = "3 0.05"
+        elif damage == "repeated":
+            lines[4] = lines[3]
+        elif damage == "missing":
+            del lines[4]
+        else:
+            lines[4] = "3 0.0502 0.0499"
+        planted.write_text("\n".join(lines) + "\n")
+    done = run_script(path)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "planted" in done.stderr
+
+
+def test_planted_table_by_option(tmp_path):
+    path = good_table(tmp_path)
+    other = tmp_path / "other"
+    other.mkdir()
+    write_planted(other, KEY ^ 0x0400)
+    (tmp_path / "planted.txt").unlink()
+    done = run_script(path, "--planted", str(other / "planted.txt"))
+    assert done.returncode == 0, done.stderr
+    assert "read_errors = 1" in done.stdout
 
 
 # SIGNOFF ENVIRONMENT

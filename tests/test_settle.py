@@ -15,12 +15,13 @@ STOP = 100e-6
 STEP = 20e-9
 
 
-def write_table(path, signals, enable=True, header=None):
+def write_table(path, signals, enable=True, header=None, times=None):
     names = ["time"] + (["v(en)"] if enable else []) + list(signals)
+    if times is None:
+        times = [k * STEP for k in range(int(STOP / STEP) + 1)]
     with open(path, "w") as handle:
         handle.write(" ".join(header or names) + "\n")
-        for k in range(int(STOP / STEP) + 1):
-            t = k * STEP
+        for t in times:
             row = [t] + ([1.8 if t > EDGE else 0.0] if enable else [])
             row += [function(t) for function in signals.values()]
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
@@ -35,8 +36,9 @@ def exponential(tau, final=1e-6, start=0.0):
     return value
 
 
-def run(path):
-    result = subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
+def run(path, *options):
+    options = options or ("--no-edge-check",)
+    result = subprocess.run([sys.executable, SCRIPT, path, *options], capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -118,3 +120,72 @@ def test_unsettled_record_fails(tmp_path):
 def test_no_table_without_signoff_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert settle.main([]) != 0
+
+
+# SWITCHING EDGES
+BOOST_END = 12e-6
+
+
+def boost(t):
+    return 1.8 if EDGE < t <= BOOST_END else 0.0
+
+
+def fine_near(*edges, step=2e-9, span=1e-6):
+    """The coarse grid with fine points around each edge."""
+    times = {round(k * STEP, 12) for k in range(int(STOP / STEP) + 1)}
+    for edge in edges:
+        times |= {round(edge - span / 2 + k * step, 12) for k in range(int(span / step) + 1)}
+    return sorted(times)
+
+
+def test_resolved_edges_pass(tmp_path):
+    signals = {"v(xbias.boost)": boost, "i(vm)": exponential(2e-6)}
+    path = write_table(tmp_path / "t.txt", signals, times=fine_near(EDGE, BOOST_END))
+    code, figures = run(path, "--max-step", "5e-9")
+    assert code == 0
+    assert figures["edges"] == 3
+    assert figures["edge_step_ns"] <= 2.01
+    assert "t_settle_v_xbias_boost_us" not in figures
+    assert figures["t_settle_us"] == pytest.approx(2 * math.log(100), rel=0.02)
+
+
+@pytest.mark.parametrize("missed", [EDGE, BOOST_END])
+def test_coarse_step_at_either_edge_fails(tmp_path, missed):
+    resolved = BOOST_END if missed == EDGE else EDGE
+    signals = {"v(xbias.boost)": boost, "i(vm)": exponential(2e-6)}
+    path = write_table(tmp_path / "t.txt", signals, times=fine_near(resolved))
+    code, _ = run(path, "--max-step", "5e-9")
+    assert code != 0
+
+
+def test_missing_edge_column_fails(tmp_path):
+    path = write_table(tmp_path / "t.txt", {"i(vm)": exponential(2e-6)}, times=fine_near(EDGE))
+    code, _ = run(path, "--max-step", "5e-9")
+    assert code != 0
+
+
+def test_edge_column_that_never_switches_fails(tmp_path):
+    signals = {"v(xbias.boost)": lambda t: 0.0, "i(vm)": exponential(2e-6)}
+    path = write_table(tmp_path / "t.txt", signals, times=fine_near(EDGE))
+    code, _ = run(path, "--max-step", "5e-9")
+    assert code != 0
+
+
+def test_crossings_both_directions():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.8, 1.8, 0.0, 0.0]
+    assert settle.crossings(time, values, 0.9) == pytest.approx([0.5, 2.5])
+
+
+def test_edge_step_sees_only_the_window():
+    time = [0.0, 10.0, 10.5, 11.0, 30.0]
+    assert settle.edge_step(time, [10.7], 0.1, 0.1) == pytest.approx(0.5)
+    assert settle.edge_step(time, [10.7], 0.1, 1.0) == pytest.approx(19.0)
+
+
+def test_edges_are_checked_by_default(tmp_path):
+    signals = {"v(xbias.boost)": boost, "i(vm)": exponential(2e-6)}
+    coarse = write_table(tmp_path / "coarse.txt", signals)
+    fine = write_table(tmp_path / "fine.txt", signals, times=fine_near(EDGE, BOOST_END))
+    assert settle.main([coarse]) != 0
+    assert settle.main([fine]) == 0

@@ -48,16 +48,16 @@ Ain [clk rst_n start range bit ksel]
 * SEQUENCER
 .model seq d_cosim simulation = "build/cosim/puf_seq_cosim.so" delay = 2n
 Aseq [d_clk d_rst_n d_start d_range d_bit d_ksel]
-+    [d_en d_rng d_split d_yrst d_comp d_strobe d_done d_busy
++    [d_en d_rng d_split d_yrst d_comp d_strobe d_done d_chop
 +     d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
 +     d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 +     d_kb7 d_kb6 d_kb5 d_kb4 d_kb3 d_kb2 d_kb1 d_kb0] seq
 
-Aout [d_en d_rng d_split d_yrst d_comp d_strobe d_done d_busy
+Aout [d_en d_rng d_split d_yrst d_comp d_strobe d_done d_chop
 +     d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8
 +     d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 +     d_kb7 d_kb6 d_kb5 d_kb4 d_kb3 d_kb2 d_kb1 d_kb0]
-+    [en rng split yrst comp strobe done busy
++    [en rng split yrst comp strobe done chop
 +     sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8
 +     sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 +     kb7 kb6 kb5 kb4 kb3 kb2 kb1 kb0] d2a
@@ -126,7 +126,7 @@ while pass < ndo
   let n1v = nb - 10
   let tstop = (nb + nc + 7) * tp
   let tstep = tp / 20
-  save v(clk) v(start) v(range) v(ksel) v(done) v(en) v(rng) v(busy)
+  save v(clk) v(start) v(range) v(ksel) v(done) v(en) v(rng) v(chop)
   + v(split) v(yrst) v(comp) v(strobe) v(bit) v(kb)
   + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
   + v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
@@ -250,12 +250,6 @@ while pass < ndo
     echo "ERROR: measure rng_mid failed"
     let nfail = nfail + 1
   end
-  let busy_mid = -1
-  meas tran busy_mid find v(busy) at=$&tmid
-  if busy_mid < 0
-    echo "ERROR: measure busy_mid failed"
-    let nfail = nfail + 1
-  end
   let en_mid = -1
   meas tran en_mid find v(en) at=$&tmid
   if en_mid < 0
@@ -274,12 +268,6 @@ while pass < ndo
     echo "ERROR: measure en_end failed"
     let nfail = nfail + 1
   end
-  let busy_end = -1
-  meas tran busy_end max v(busy) from=$&tidl3 to=$&tstop
-  if busy_end < 0
-    echo "ERROR: measure busy_end failed"
-    let nfail = nfail + 1
-  end
   let t_read_us = (t_done1 - t0) * 1e6
   let t_read2_us = (t_done2 - t0b) * 1e6
   let t_first_bit_us = (t_sel0f - t0) * 1e6
@@ -295,10 +283,8 @@ while pass < ndo
   let key1 = floor(kb_lo1 + 0.5) + 256 * floor(kb_hi1 + 0.5)
   let key2 = floor(kb_lo2 + 0.5) + 256 * floor(kb_hi2 + 0.5)
   let rng_read = rng_mid / 1.8
-  let busy_read = busy_mid / 1.8
   let en_read = en_mid / 1.8
   let en_after_done = max(en_idle, en_end) / 1.8
-  let busy_after_done = busy_end / 1.8
   echo "range = $cur"
   echo "t_clk_us = $&tp" 
   echo "t_read_us = $&t_read_us"
@@ -316,10 +302,8 @@ while pass < ndo
   echo "key1 = $&key1"
   echo "key2 = $&key2"
   echo "rng_read = $&rng_read"
-  echo "busy_read = $&busy_read"
   echo "en_read = $&en_read"
   echo "en_after_done = $&en_after_done"
-  echo "busy_after_done = $&busy_after_done"
   echo "meas_failures = $&nfail"
   let isupply = -i(vdd)
   set tabfile = "$outdir/smoke_$cur$ext"

@@ -1,0 +1,132 @@
+import ctypes
+import ctypes.util
+import json
+import os
+import re
+import traceback
+
+from ngpipe import FAILURES, NUMBER, STEPPING, SimulationError
+
+LIBRARY = "libngspice.so"
+# the library cuts longer command lines without a word
+LINE_LIMIT = 1000
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Session:
+    """ngspice as a library in this process, so a paused transient can be forked into branches.
+
+    Each branch is a child process that inherits the paused circuit, runs on alone and returns its
+    figures through a pipe. Branches run one after the other, so only one simulation runs at a time.
+    """
+
+    def __init__(self, deck, folder, log_name="ngspice.log"):
+        if not os.path.exists(deck):
+            raise FileNotFoundError(deck)
+        try:
+            self.library = ctypes.CDLL(LIBRARY)
+        except OSError as error:
+            raise SimulationError(f"{LIBRARY} can't be loaded: {error}") from None
+        self.log = open(os.path.join(folder, log_name), "w")
+        self.lines = []
+        self.exited = None
+        # the callbacks must outlive the library's use of them
+        self.callbacks = (_PRINT(self._print), _STATUS(lambda *_: 0), _EXIT(self._exit))
+        self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None, None, None)
+        self.command("set num_threads=1")
+        self.command(f"source {deck}")
+        if os.environ.get("NGSHARED_OPTIONS"):
+            self.command(f"option {os.environ['NGSHARED_OPTIONS']}")
+
+    def _print(self, text, _id, _user):
+        line = text.decode(errors="replace")
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _exit(self, status, _unload, _quit, _id, _user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        """Run control lines one by one and return what ngspice printed; any failure raises."""
+        start = len(self.lines)
+        for line in text.splitlines():
+            if len(line) > LINE_LIMIT:
+                raise SimulationError(f"a command line of {len(line)} characters is longer than {LINE_LIMIT}")
+            if line.strip():
+                self.library.ngSpice_Command(line.encode())
+            if self.exited is not None:
+                raise SimulationError(f"ngspice exited with {self.exited} during: {line}")
+        printed = self.lines[start:]
+        for line in printed:
+            body = line.split(" ", 1)[-1] if line.startswith(("stdout", "stderr")) else line
+            if STEPPING.search(body):
+                continue
+            lowered = body.lower()
+            # a paused run says that it was interrupted, which is the pause itself
+            if "interrupted" in lowered or "pause requested" in lowered:
+                continue
+            if any(word in lowered for word in FAILURES):
+                raise SimulationError(f"ngspice reported a failure during: {text}\n{line.strip()}")
+        self.log.flush()
+        return "\n".join(printed)
+
+    def values(self, text, names):
+        """Run control lines and read each NAME printed as 'NAME = number'."""
+        output = self.command(text)
+        found = {}
+        for name in names:
+            matches = re.findall(rf"^(?:stdout )?\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", output, re.M | re.I)
+            if not matches:
+                raise SimulationError(f"{name} was not printed by: {text}\n{output[-1500:]}")
+            found[name] = float(matches[-1])
+        return found
+
+    def run_to(self, time, analysis=None):
+        """Start ANALYSIS, or resume the paused one, and pause at the first step past TIME."""
+        self.command(f"stop when time > {time:.12g}")
+        self.command(analysis if analysis else "resume")
+        self.command("delete all")
+        reached = self.values("print time[length(time)-1]", ["time[length(time)-1]"])["time[length(time)-1]"]
+        if reached < time:
+            raise SimulationError(f"the transient ended at {reached:.6g} s, before the pause at {time:.6g} s")
+        return reached
+
+    def branch(self, function):
+        """FUNCTION(self) in a child that inherits the paused circuit; its JSON result comes back."""
+        self.log.flush()
+        read_end, write_end = os.pipe()
+        pid = os.fork()
+        if pid == 0:
+            os.close(read_end)
+            try:
+                reply = {"result": function(self)}
+            except Exception:  # the parent raises it again
+                reply = {"error": traceback.format_exc()}
+            with os.fdopen(write_end, "w") as pipe:
+                json.dump(reply, pipe)
+            self.log.flush()
+            os._exit(0)
+        os.close(write_end)
+        with os.fdopen(read_end) as pipe:
+            text = pipe.read()
+        _, status = os.waitpid(pid, 0)
+        if status != 0 or not text:
+            raise SimulationError(f"a branch ended with status {status} and no result")
+        reply = json.loads(text)
+        if "error" in reply:
+            raise SimulationError(f"a branch failed:\n{reply['error']}")
+        return reply["result"]
+
+    def close(self):
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
