@@ -25,7 +25,8 @@ def deck(run, header):
     times["strobe"] = times["select"] + (comparison - 0.5) * period
     vdd = run.vdd
     lines = ["* key, one comparison per pair", f".include {header}", run.cells().rstrip("\n"),
-             f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Ven en 0 {vdd}", f"Vrng rng 0 {run.fast * vdd}",
+             "* gear, because trapezoidal steps of microseconds ring on TAIL and on the device currents",
+             ".option method=gear", f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Ven en 0 {vdd}", f"Vrng rng 0 {run.fast * vdd}",
              "Vyrst yrst 0 0", "Vstrobe strobe 0 0"]
     # controls start in compensation, so the operating point is the settled loop
     lines.append(netlist.control_source("comp", "comp", vdd, [(0, 1), (times["comp_end"], 0)]))
@@ -50,9 +51,7 @@ def read_key(run, header, name):
 
     def compare(branch, k):
         branch.command(f"alter @vsel{k}[pwl] = [ 0 0 {select:.9g} 0 {select + 2e-9:.9g} {run.vdd} ]")
-        branch.run_to(times["strobe"])
-        return branch.values(f"let dvy_wave = v(vy) - v(voff)\n"
-                             f"meas tran dvy find dvy_wave at={times['strobe'] - 1e-9:.9g}", ["dvy"])["dvy"]
+        return branch.values_at(times["strobe"], {"dvy": "v(vy) - v(voff)"})["dvy"]
 
     with ngshared.Session(path, run.folder, f"key_{name}.log") as session:
         session.command("save v(vy) v(voff)\nop")

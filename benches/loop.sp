@@ -48,7 +48,8 @@ XLATCH vdd 0 vy voff strobe vbn en bit puf_latch
 
 * LOOP BALANCE
 * Newton starts near the balance point, so a loop turned positive is measured there and not at a rail:
-* VY and VOFF at mid-supply, the folding nodes one PMOS source drop below VDD, the mirror at its tt levels
+* VY and VOFF at mid-supply, the folding nodes one PMOS source drop below VDD, the mirror at its tt levels.
+* The inner nets named here are labelled in the layout, so they keep their names when extracted.
 .nodeset v(vy)={vdd/2} v(voff)={vdd/2} v(x1)={vdd-0.27} v(x2)={vdd-0.27}
 + v(xcore.sd1)={vdd-0.27} v(xcore.sd2)={vdd-0.27} v(xcore.nb1)=0.24 v(xcore.nb2)=0.24 v(xcore.mir)=0.65
 

@@ -6,17 +6,22 @@ class MeasureError(RuntimeError):
     pass
 
 
-def find_crossing(function, start, step, increasing, tolerance, max_evaluations, value_tolerance=0.0):
+def find_crossing(function, start, step, increasing, tolerance, max_evaluations, value_tolerance=0.0,
+                  slope=None):
     """Input at which a monotonic, possibly saturating function crosses zero.
 
     The search steps away from START until the sign changes, each step at least
     doubling and reaching a quarter past the secant's root, then narrows the bracket
     by Illinois false position. It stops when the bracket is narrower than TOLERANCE,
-    or at a point whose value is within VALUE_TOLERANCE of zero.
+    or at a point whose value is within VALUE_TOLERANCE of zero. A known SLOPE (the
+    magnitude of the function's change per unit of input) sets the first step a quarter
+    beyond the root that it predicts, in place of STEP.
     """
     if step <= 0 or tolerance <= 0 or max_evaluations < 2 or value_tolerance < 0:
         raise ValueError("step, tolerance and max_evaluations must be positive, value_tolerance not negative")
-    slope = 1.0 if increasing else -1.0
+    if slope is not None and not slope > 0:
+        raise ValueError("a slope must be positive")
+    sense = 1.0 if increasing else -1.0
     history = []
 
     def evaluate(x):
@@ -32,8 +37,8 @@ def find_crossing(function, start, step, increasing, tolerance, max_evaluations,
     low_x, low_y = start, evaluate(start)
     if abs(low_y) <= value_tolerance or low_y == 0.0:
         return start, history
-    direction = -slope if low_y > 0 else slope
-    distance = step
+    direction = -sense if low_y > 0 else sense
+    distance = min(1.25 * abs(low_y) / slope, 64.0 * step) if slope else step
     while True:
         high_x = start + direction * distance
         high_y = evaluate(high_x)

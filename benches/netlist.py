@@ -50,10 +50,10 @@ def bench_netlist(replace=None, path=TOP):
 def control_source(name, node, level, edges, rise=2e-9, resistance="1k"):
     """A logic control from the bench: PWL with real edges through a source resistance.
 
-    EDGES lists (time, high) pairs in order; the line starts low.
+    EDGES lists (time, high) pairs in order. The line starts low, or high where the first edge is at 0.
     """
-    points = ["0 0"]
-    state = 0
+    state = 1 if edges and edges[0][0] <= 0 and edges[0][1] else 0
+    points = [f"0 {level if state else 0}"]
     for time, high in edges:
         if high == state:
             continue

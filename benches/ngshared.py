@@ -38,8 +38,6 @@ class Session:
         self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None, None, None)
         self.command("set num_threads=1")
         self.command(f"source {deck}")
-        if os.environ.get("NGSHARED_OPTIONS"):
-            self.command(f"option {os.environ['NGSHARED_OPTIONS']}")
 
     def _print(self, text, _id, _user):
         line = text.decode(errors="replace")
@@ -95,6 +93,28 @@ class Session:
         if reached < time:
             raise SimulationError(f"the transient ended at {reached:.6g} s, before the pause at {time:.6g} s")
         return reached
+
+    def values_at(self, time, expressions):
+        """EXPRESSIONS at TIME, interpolated between the two time points around it.
+
+        The run pauses on the first point past TIME, which is read with the point before it. ngspice's
+        'meas find at' had picked a point one step early where steps were long.
+        """
+        self.run_to(time)
+        names = list(expressions)
+        lines = ["let last = length(time) - 1", "let t_after = time[last]", "let t_before = time[last - 1]",
+                 "print t_after t_before"]
+        for name, expression in expressions.items():
+            lines += [f"let {name}_wave = {expression}", f"let {name}_after = {name}_wave[last]",
+                      f"let {name}_before = {name}_wave[last - 1]", f"print {name}_after {name}_before"]
+        found = self.values("\n".join(lines), ["t_after", "t_before"] + [f"{n}_{side}" for n in names
+                                                                          for side in ("after", "before")])
+        t_after, t_before = found["t_after"], found["t_before"]
+        if not t_before <= time <= t_after or t_after == t_before:
+            raise SimulationError(f"time points {t_before:.9g} and {t_after:.9g} s do not bracket {time:.9g} s")
+        share = (time - t_before) / (t_after - t_before)
+        return {name: found[f"{name}_before"] + share * (found[f"{name}_after"] - found[f"{name}_before"])
+                for name in names}
 
     def branch(self, function):
         """FUNCTION(self) in a child that inherits the paused circuit; its JSON result comes back."""

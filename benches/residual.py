@@ -11,10 +11,11 @@ import runenv  # noqa: E402
 STEP = 0.5e-3
 NEAR_STEP = 0.1e-3
 TOLERANCE = 10e-6
-VALUE_TOLERANCE = 5e-3
+VALUE_TOLERANCE = 1e-3
 MAX_EVALUATIONS = 16
 SAME_DRAW = 1e-6
-MAX_STEP_PER_PERIOD = 2
+# longest time step in each range
+MAX_STEP = {1: 0.5e-6, 0: 2e-6}
 RAIL_DRIVE = 30e-3
 DEVICE = "@m.xpair{}.xm{}.msky130_fd_pr__nfet_01v8"
 TAIL_UNITS = [f"@m.xbias.xt{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(10)]
@@ -32,7 +33,8 @@ def deck(run, crossed):
         return nodes
 
     lines = [f"* residual offset, bits 0 and 1, drains {'crossed' if crossed else 'straight'}", run.preamble(),
-             f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Vrng rng 0 {run.fast * vdd}"]
+             "* gear, because trapezoidal steps of microseconds ring on TAIL and on the device currents",
+             ".option method=gear", f"Vdd vdd 0 {vdd}", "Iref vdd ibias 100n", f"Vrng rng 0 {run.fast * vdd}"]
     # GATE DRIVE
     for pair in (0, 1):
         lines += [f"Vgp{pair} gp{pair}_src vcm pwl(0 0 1 0)", f"Rgp{pair} gp{pair}_src gp{pair} 10k",
@@ -67,32 +69,36 @@ def comparison(session, pair, vd, fork, strobe):
     """VY - VOFF just before STROBE, and the selected pair's share of the tail current there."""
     def run(branch):
         drive(branch, pair, vd, fork)
-        branch.run_to(strobe + 2e-9)
-        at = f"{strobe - 1e-9:.9g}"
         selected = " + ".join(f"{DEVICE.format(pair, k)}[id]" for k in (1, 2))
-        figures = branch.values(f"let dvy = v(vy) - v(voff)\nmeas tran dvy_at find dvy at={at}\n"
-                                f"let share = ({selected}) / ({' + '.join(TAIL_UNITS)})\n"
-                                f"meas tran share_at find share at={at}", ["dvy_at", "share_at"])
-        return figures["dvy_at"], figures["share_at"]
+        figures = branch.values_at(strobe, {"dvy": "v(vy) - v(voff)",
+                                                 "share": f"({selected}) / ({' + '.join(TAIL_UNITS)})"})
+        return figures["dvy"], figures["share"]
     return session.branch(run)
 
 
-def search(session, pair, start, increasing, fork, strobe, shares, step=STEP):
+def search(session, pair, start, increasing, fork, strobe, shares, step=STEP, slope=None):
     def evaluate(vd):
         dvy, share = comparison(session, pair, vd, fork, strobe)
         shares.append(share)
         return dvy
     root, history = measure.find_crossing(evaluate, start, step, increasing=increasing, tolerance=TOLERANCE,
-                                          value_tolerance=VALUE_TOLERANCE, max_evaluations=MAX_EVALUATIONS)
-    print("# history " + " ".join(f"{x*1e3:.4f}:{y:.3g}" for x, y in history))
-    return root, len(history)
+                                          value_tolerance=VALUE_TOLERANCE, max_evaluations=MAX_EVALUATIONS,
+                                          slope=slope)
+    return root, len(history), gain(history)
 
 
-def roots(run, crossed, starts, setup="", probe=None):
+def gain(history):
+    """Slope of VY - VOFF against the gate drive, from the two points nearest the root."""
+    (x1, y1), (x2, y2) = sorted(history, key=lambda point: abs(point[1]))[:2]
+    return abs((y2 - y1) / (x2 - x1)) if x2 != x1 and y2 != y1 else None
+
+
+def roots(run, crossed, starts, setup="", probe=None, slope=None):
     """Roots of bit 0, and of bit 1 after bit 0 at each rail, in one deck; STARTS are warm starts.
 
     SETUP holds control lines (alter) that run before the first analysis. PROBE, where given, has a
     'saves' list of vectors and is called as PROBE(branch, pair, root, fork, times) at each root.
+    SLOPE, where known from another deck, sets the first step of bit 0's search.
     """
     text, (first, later) = deck(run, crossed)
     name = "crossed" if crossed else "straight"
@@ -117,11 +123,12 @@ def roots(run, crossed, starts, setup="", probe=None):
                          for p in (0, 1))
         thresholds = session.values(lets + "\nprint dvth0 dvth1", ["dvth0", "dvth1"])
         session.run_to(fork0, f"tran {period / 50:.4g} {later['strobe'] + 4e-9:.6g} 0 "
-                              f"{period / MAX_STEP_PER_PERIOD:.4g}")
+                              f"{MAX_STEP[run.fast]:.4g}")
 
         start0 = starts.get("bit0", thresholds["dvth0"])
-        found["bit0"], used = search(session, 0, start0, increasing, fork0, first["strobe"], shares,
-                                     NEAR_STEP if starts else STEP)
+        found["bit0"], used, measured = search(session, 0, start0, increasing, fork0, first["strobe"], shares,
+                                               NEAR_STEP if starts else STEP, slope)
+        slope = measured or slope
         count += used
         # a second deck moves every root by about the same twice the residual
         shift = found["bit0"] - starts["bit0"] if starts else 0.0
@@ -140,11 +147,10 @@ def roots(run, crossed, starts, setup="", probe=None):
                                  ["rail", "reference"])
             label = "after_high" if rail["rail"] > rail["reference"] else "after_low"
             branch_shares = []
-            if label in starts:
-                root, used = search(branch, 1, starts[label] + shift, increasing, fork1, later["strobe"],
-                                    branch_shares, NEAR_STEP)
-            else:
-                root, used = search(branch, 1, start1, increasing, fork1, later["strobe"], branch_shares)
+            # bit 1 integrates as bit 0 did, so bit 0's slope sets the first step
+            start = starts[label] + shift if label in starts else start1
+            root, used, _ = search(branch, 1, start, increasing, fork1, later["strobe"], branch_shares,
+                                   NEAR_STEP, slope)
             measured = branch.branch(lambda inner: probe(inner, 1, root, fork1, later)) if probe else None
             return label, root, used, branch_shares, measured
 
@@ -158,13 +164,13 @@ def roots(run, crossed, starts, setup="", probe=None):
             count += used + 1
             shares += branch_shares
     print(f"# {name}: {count} comparisons, roots " + ", ".join(f"{k} {v * 1e3:.6f} mV" for k, v in found.items()))
-    return found, thresholds, shares, count, probes
+    return found, thresholds, shares, count, probes, slope
 
 
 def main():
     run = runenv.from_environment("Residual load offset at STROBE, bit 0 and bit 1 after each rail")
-    straight, dvth_straight, shares_straight, count_straight, _ = roots(run, False, {})
-    crossed, dvth_crossed, shares_crossed, count_crossed, _ = roots(run, True, straight)
+    straight, dvth_straight, shares_straight, count_straight, _, slope = roots(run, False, {})
+    crossed, dvth_crossed, shares_crossed, count_crossed, _, _ = roots(run, True, straight, slope=slope)
     for pair in (0, 1):
         print(f"dvth{pair}_straight_mv = {dvth_straight[f'dvth{pair}'] * 1e3:.6f}")
         print(f"dvth{pair}_crossed_mv = {dvth_crossed[f'dvth{pair}'] * 1e3:.6f}")

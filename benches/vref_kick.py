@@ -15,29 +15,8 @@ START = 1e-6
 MAX_STEP_PER_PERIOD = 50
 
 
-def bit_times(fast, start):
-    """Edge times of bits 0 and 1 of a read whose EN rises at START."""
-    period = netlist.PERIOD[fast]
-    bits = []
-    begin = start
-    for counts in (netlist.FIRST_BIT[fast], netlist.LATER_BIT[fast]):
-        reset, compensation, comparison = counts
-        select = begin + (reset + compensation + 1) * period
-        bits.append({
-            "start": begin,
-            "yrst_end": begin + reset * period,
-            "chop": begin + (reset + compensation // 2) * period,
-            "comp_end": begin + (reset + compensation + 0.5) * period,
-            "select": select,
-            "strobe": select + (comparison - 0.5) * period,
-            "capture": select + comparison * period,
-        })
-        begin = select + comparison * period
-    return bits
-
-
 def deck(run):
-    first, second = bit_times(run.fast, START)
+    first, second = netlist.bit_times(run.fast, START, count=2)
     vdd = run.vdd
 
     def pair0(nodes):
@@ -51,25 +30,21 @@ def deck(run):
 
     # SEQUENCE
     # COMP is high through the first reset only; a later bit's reset has YRST and SPLIT alone
-    lines.append(netlist.control_source("en", "en", vdd, [(first["start"], 1)]))
+    lines.append(netlist.control_source("en", "en", vdd, [(first["reset"], 1)]))
     yrst, comp, split, chop, strobe = [], [], [], [], []
     for index, bit in enumerate((first, second)):
-        yrst += [(bit["start"], 1), (bit["yrst_end"], 0)]
-        comp += [(bit["start"] if index == 0 else bit["yrst_end"], 1), (bit["comp_end"], 0)]
-        split += [(bit["start"], 1), (bit["select"], 0)]
+        yrst += [(bit["reset"], 1), (bit["yrst_end"], 0)]
+        comp += [(bit["reset"] if index == 0 else bit["yrst_end"], 1), (bit["comp_end"], 0)]
+        split += [(bit["reset"], 1), (bit["select"], 0)]
         chop += [(bit["chop"], 1), (bit["select"], 0)]
         strobe += [(bit["strobe"], 1), (bit["capture"], 0)]
         lines.append(netlist.control_source(f"sel{index}", f"sel{index}", vdd,
                                             [(bit["select"], 1), (bit["capture"], 0)]))
-    controls = [("yrst", yrst), ("comp", comp), ("split", split), ("strobe", strobe)]
-    # a top with a chopped splitter has a CHOP input, high from mid-compensation to SEL
-    if "CHOP" in netlist.top_instances()[0]:
-        controls.append(("chop", chop))
-    for name, edges in controls:
+    for name, edges in (("yrst", yrst), ("comp", comp), ("split", split), ("chop", chop), ("strobe", strobe)):
         lines.append(netlist.control_source(name, name, vdd, edges))
     for k in range(2, 16):
         lines.append(f"Vsel{k} sel{k} 0 0")
-    lines.append(netlist.bench_netlist({"XPAIR0": pair0}))
+    lines.append(netlist.bench_netlist({"XPAIR0": pair0}, path=run.top))
     lines.append(".end")
     return "\n".join(lines) + "\n", first, second
 
@@ -91,7 +66,7 @@ def main():
         "vref_first": ("v(vref)", first["yrst_end"] - 1e-9),
         "vrst_later": ("v(vrst)", second["yrst_end"] - 1e-9),
         "vref_later": ("v(vref)", second["yrst_end"] - 1e-9),
-        "vy_before": ("v(vy)", second["start"] - 1e-9),
+        "vy_before": ("v(vy)", second["reset"] - 1e-9),
     }
     lines = [f"tran {period / 200:.4g} {stop:.9g} 0 {period / MAX_STEP_PER_PERIOD:.4g}"]
     lines += [f"meas tran {name} find {expression} at={at:.9g}" for name, (expression, at) in probes.items()]

@@ -138,13 +138,13 @@ def budget(corner, fast, spice, folder, sigmas, tables, core):
     run = make_run(corner, fast, spice, folder)
     quiet = open(os.devnull, "w")
     sys.stdout = quiet
-    straight, _, shares, _, probes = residual.roots(run, False, {}, probe=Probe(fast))
-    crossed, _, _, _, _ = residual.roots(run, True, straight)
+    straight, _, shares, _, probes, slope = residual.roots(run, False, {}, probe=Probe(fast))
+    crossed = residual.roots(run, True, straight, slope=slope)[0]
     rows = {"systematic": {label: (crossed[label] - straight[label]) / 2 for label in LABELS}}
     if core:
         drawn = make_run(corner, fast, spice, folder, core)
-        drawn_straight, _, _, _, _ = residual.roots(drawn, False, {})
-        drawn_crossed, _, _, _, _ = residual.roots(drawn, True, drawn_straight)
+        drawn_straight, _, _, _, _, drawn_slope = residual.roots(drawn, False, {})
+        drawn_crossed = residual.roots(drawn, True, drawn_straight, slope=drawn_slope)[0]
         rows["systematic, extracted"] = {label: (drawn_crossed[label] - drawn_straight[label]) / 2
                                          for label in LABELS}
     for group, (instance, ranges) in GROUPS.items():
@@ -152,7 +152,7 @@ def budget(corner, fast, spice, folder, sigmas, tables, core):
         names = [name for unit in units for name in unit]
         setup = "\n".join(f"let shift = {path(instance, name, tables[instance][name][0])} + {STEP}\n"
                           f"alter {path(instance, name, tables[instance][name][0])} = $&shift" for name in names)
-        stepped, _, _, _, _ = residual.roots(run, False, straight, setup=setup)
+        stepped = residual.roots(run, False, straight, setup=setup, slope=slope)[0]
         widths = [tables[instance][unit[0]][1] for unit in units]
         spread = math.sqrt(sum((width / sum(widths)) ** 2 * sum(sigmas[tables[instance][name]] ** 2
                                                                 for name in unit) / len(unit) ** 2

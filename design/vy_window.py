@@ -26,7 +26,7 @@ def deck(process, temp, fast):
              kit.header(process, rc), f".temp {temp}", f".param vdd={VDD}"]
     lines += [f".include {cell}" for cell in sorted(glob.glob(os.path.join(ROOT, "spice", "puf_*.sp")))]
     lines += [f"Vdd vdd 0 {VDD}", "Iref vdd ibias 100n", f"Ven en 0 {VDD}", f"Vrng rng 0 {fast * VDD}",
-              f"Vsplit split 0 {VDD}", f"Vcomp comp 0 {VDD}", "Vyrst yrst 0 0", "Vstrobe strobe 0 0"]
+              f"Vsplit split 0 {VDD}", "Vchop chop 0 0", f"Vcomp comp 0 {VDD}", "Vyrst yrst 0 0", "Vstrobe strobe 0 0"]
     lines += [f"Vsel{k} sel{k} 0 0" for k in range(16)]
     lines.append(netlist.bench_netlist())
     lines += [".control", "set num_threads=1", "op",
@@ -53,7 +53,9 @@ def window(process, temp, fast, folder):
 def main():
     folder = os.path.join(ROOT, "build", "window")
     os.makedirs(folder, exist_ok=True)
-    print(f"{'process':8} {'temp':>5} {'range':>5} {'low':>7} {'high':>7} {'vref':>7} {'tail':>7}  covers")
+    print("VY window at 1.62 V in compensation, in volts: the lowest and highest VY that keep both cascodes")
+    print("saturated, VREF, and the tail node's headroom; the window must cover VREF +- 0.25 V")
+    print(f"{'process':8} {'temp C':>6} {'range':>5} {'VY low':>7} {'VY high':>7} {'VREF':>7} {'TAIL':>7}  covers")
     misses = 0
     for fast in (0, 1):
         for process, temp in CASES:
@@ -61,7 +63,7 @@ def main():
             vref = values["v(vref)"]
             covers = values["low"] <= vref - SWING and values["high"] >= vref + SWING
             misses += not covers
-            print(f"{process:8} {temp:5d} {('fast' if fast else 'lp'):>5} {values['low']:7.3f} {values['high']:7.3f} "
+            print(f"{process:8} {temp:6d} {('fast' if fast else 'lp'):>5} {values['low']:7.3f} {values['high']:7.3f} "
                   f"{vref:7.3f} {values['v(tail)']:7.3f}  {'yes' if covers else 'NO'}")
     print(f"window_misses = {misses}")
     return 1 if misses else 0

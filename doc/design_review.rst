@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work, and a second reading of the revised
-plan added one case (DR11). The plan was changed for every finding. The last column names the bench or run
-that covers the fix.
+plan added one case (DR11). The first cut was then read as netlists and waveforms, with an independent
+residual search on seeds that CI does not use, and its revision was read once more (DR12 to DR28). The plan
+was changed for every finding. The last column names the bench or run that covers the fix.
 
 .. list-table::
    :header-rows: 1
@@ -86,3 +87,112 @@ that covers the fix.
        settling to 14.9 us and 26.3 us at the worst corner, ss_cold (``signoff sim signoff/puf16.toml
        bias``).
      - bias, residual
+   * - DR12
+     - Only bit 0 was measured. Later bits get a one-cycle reset and 12.5 compensation cycles, and read up
+       to 0.26 mV further out than bit 0 at ff_hot.
+     - high
+     - The residual bench measures bit 0 and bit 1 after bit 0 at each rail, from one transient forked at
+       SEL, and its figure is the worst of the three. Later bits now read within 0.1 mV of bit 0 (budget
+       runs).
+     - residual (offset_bit0_mv, offset_after_high_mv, offset_after_low_mv)
+   * - DR13
+     - The lvt hold gate leaked 48 nA at ff_hot with VY at the upper rail, so VOFF climbed 145 to 301 mV
+       over one fast comparison.
+     - high
+     - A T switch whose middle node is clamped to VRST while open. VOFF now drifts by at most 0.5 mV over a
+       comparison with VY at either rail, and the closed switch measures at most about 35 kOhm across VREF
+       +- 250 mV at ss_cold.
+     - hold (rows hold_drift and hold_switch_resistance, and hold_drift_hot at ss and ff at 85 C in
+       signoff/crossings.toml)
+   * - DR14
+     - The splitter's split error referred to 0.5 mV sigma at the input in LP.
+     - high
+     - The compensation runs in two halves, splitter straight and then crossed, and the charge share of a
+       second 1 pF capacitor at SEL averages the two corrections. The splitter term is 0.035 mV sigma in LP
+       and 0.014 mV in the fast range.
+     - budget runs (doc/residual_budget.rst), residual
+   * - DR15
+     - VY first ran the wrong way by up to 664 mV after SEL in the fast range.
+     - medium
+     - The cause was the splitter's own charge feeding TAIL after its drain switches opened, so the pair
+       started at a third of its current. Source switches now isolate the splitter on both sides at SEL.
+     - residual (tail_share_pct), budget runs (vy_kick_mv)
+   * - DR16
+     - VY's reset to VREF kicked VREF by up to 29 mV, and VREF still moved by 0.35 mV between COMP falling
+       and STROBE.
+     - medium
+     - VY is reset to VRST, a separate copy of VREF. VREF moves by at most 12 uV from COMP falling to
+       STROBE of bit 1 after either rail at the three corners.
+     - benches/vref_kick.py (design bench), budget runs (vref_move_mv)
+   * - DR17
+     - With identical pairs a read is a coin toss, so function_corners could never be met.
+     - medium
+     - The read bench plants a known key on the 32 pair devices, from 1.5 mV to 60 mV with both signs, and
+       read_errors counts every bit that differs from it.
+     - read (function_typical, function_corners)
+   * - DR18
+     - The SR latch powered up at its balance point and drew 69 uA.
+     - medium
+     - EN clears the latch. The read bench prints the idle current before START, 0.10 uA at tt.
+     - read (i_idle_ua)
+   * - DR19
+     - r = gm_aux / gm_in is 0.21, not 0.06.
+     - medium
+     - r stays near 0.2. With the two-half compensation the first LP bit has two cycles a half, and the
+       half with both capacitors needs 5 time constants, which r = 0.06 would stretch to 48 us against 61
+       us. The held errors at r = 0.2 are in the budget: the hold step is at most 0.47 mV on VOFF on the
+       schematic.
+     - budget runs, hold (hold_step_mv), loop
+   * - DR20
+     - The residual budget was hand arithmetic.
+     - medium
+     - design/residual_budget.py (make budget) measures each matched group's sensitivity times the kit's
+       sigma and the systematic terms on the schematic and the extracted core.
+     - doc/residual_budget.rst
+   * - DR21
+     - The boost ended inside the first compensation, and the bias figure depended on the time step.
+     - high
+     - The timer ends the boost at 6.2 to 9.4 us at every corner and crossing, and the bias bench steps at
+       2.5 ns around every switching edge and refuses a run that does not.
+     - bias (bias_ready_fast, bias_ready_lp), crossings
+   * - DR22
+     - Without mismatch the fast residual was -0.57 mV at ff, 85 C, 1.62 V, a crossing no CI corner had.
+     - high
+     - The causes (DR13, DR15) are removed. That crossing is a corner of signoff/crossings.toml with a
+       residual row.
+     - residual_offset_hot_low in signoff/crossings.toml
+   * - DR23
+     - The latch's followers starved when VOFF sat low at cold.
+     - medium
+     - Followers of 16/0.15 at one unit in both ranges keep their sinks saturated at every corner and
+       crossing.
+     - benches/latch.sp at the crossings (doc/crossings.rst)
+   * - DR24
+     - Parked drains held at a fixed level would turn every parked pair on.
+     - high
+     - Parked drains float. The selected pair's share of the tail at STROBE is a row, at least 99%.
+     - residual (selected_tail_share)
+   * - DR25
+     - A splitter sized by area would hold 340 fC or more a side and make the handover worse.
+     - high
+     - The splitter keeps its size. Its charge stays inside it behind source and drain switches, and its
+       mismatch is averaged by the two-half compensation.
+     - residual (tail_share_pct), budget runs
+   * - DR26
+     - Equal preset and compensation for later bits would break the read time.
+     - medium
+     - Later bits keep one reset cycle and 12 compensation cycles without preset.
+     - read (read_time_fast), residual on bit 1
+   * - DR27
+     - Altering delvto for the planted key would erase the corner's threshold shift.
+     - medium
+     - Each pair keeps the mean of its drawn delvto and only the difference is set. The read bench prints
+       both devices' thresholds beside the VCM replica's.
+     - read (vth_pair0_m1_mv, vth_replica_mv)
+   * - DR28
+     - The revised benches would overrun the CI budget.
+     - medium
+     - The residual bench loads ngspice as a library and forks a paused transient, so each deck runs bit
+       0's start once and each rail's prefix once, and each search starts from the drawn threshold
+       difference.
+     - the CI log's wall and CPU time, in the README

@@ -101,7 +101,9 @@ Latch followers starved at ss_cold
 
 With VOFF at VREF - 0.25 V at ss_cold in the fast range, the followers' outputs sit close to ground and the
 StrongARM made 2 errors in its bench at +-0.2 mV. In the read, VY is at a rail at STROBE, so no read error
-results, but the latch itself has no margin there. This is open and listed in signoff/pending.
+results, but the latch itself had no margin there. The followers now run at one 50 nA unit in both ranges
+as 16/0.15 lvt devices, which keeps FY at least 129 mV above ground and the sinks at least 42 mV above
+their VDsat at every corner and crossing (benches/latch.sp, see doc/crossings.rst).
 
 Aux-swap fault gave no figure
 -----------------------------
@@ -158,7 +160,8 @@ first five bits, which points to VREF still settling below the 1% band after the
 input terms the shift of bit 0 is estimated at 0.16 mV, from an integration gain near 850. Found in the
 first whole ``signoff run`` and a rerun of its tt LP read deck with VY and VOFF written out. With four
 always-on VREF legs, the CI run of commit 53d78cf reads -8.0 mV at the first STROBE at tt, still with one
-read error there, and none at ff_hot. This is open and listed.
+read error there, and none at ff_hot. The read bench now plants a known key on the pairs (see "Planted
+key read inverted"), so no bit rests on the load's own residual.
 
 VREF moved by leakage at ff_hot
 -------------------------------
@@ -169,3 +172,115 @@ difference to move VREF by 18 mV. VREF stays inside the VY window, so nothing fa
 stacks now have four legs instead of one (and the fast range six more instead of nine), which brings the
 shift to 7 mV and the drift of VREF after the boost to 0.7 mV at ss_cold, for 70 nA more in LP at tt.
 Found in ``signoff sim signoff/puf16.toml bias`` at ff_hot.
+
+Splitter charge feeding TAIL at the handover
+--------------------------------------------
+
+With only drain switches, the splitter kept conducting after SPLIT fell, because its long channel and
+internal nodes discharged into TAIL. At SEL the selected pair started at 170 nA of 524 nA in the fast
+range, reached 314 nA after 1 us, and still shared 19 nA with the splitter at STROBE (95.6% of the tail).
+The folding nodes lost the splitter's current at once, and VY ran to the upper rail within 100 ns on a
+pair at its balance point. Source switches now open together with the drain switches, so the splitter's
+charge stays inside it. The pair takes its whole current within nanoseconds, the selected share at STROBE
+is 99.7% and VY moves 84 mV in the first 100 ns instead of 570 mV. Found in the waveforms of the residual
+deck at tt in the fast range, seed 1, and the budget runs in doc/residual_budget.rst.
+
+Splitter mismatch beyond the reach of area
+------------------------------------------
+
+At 25 nA the splitter runs at gm/ID near 16, so 0.1 mV at the input would take about 1000 um2 a side in
+weak inversion, and strong inversion raises VBS beyond the follower's headroom at 1.62 V. A clock-rate
+chop cannot average in LP either, because the loop's time constant (6 us at r = 0.2) is shorter than the
+half period (15 us). The compensation is therefore split in two halves: the splitter runs straight onto
+two capacitors and then crossed onto C_hold alone, and the charge share at SEL averages the two
+corrections. The splitter term fell from 0.44 mV to 0.035 mV sigma in LP and from 0.11 mV to 0.014 mV in the
+fast range (budget runs at tt).
+
+PMOS cascodes set X1 - X2
+-------------------------
+
+A threshold difference of the PMOS cascodes moves X1 against X2, and the minimum-length pair's DIBL turns
+that into an offset, which the long splitter does not share, so the loop cannot cancel it. It was 0.16 mV
+sigma at tt and 0.23 mV at ff, 85 C, 1.62 V in LP. The LP cascodes grew from 1/2 to 4/8, which brings it to
+0.034 and 0.050 mV. Growing the fast cascodes by the same factor put 5 pF on VBPC, which the bias took
+88 us to pull down, so the first fast bit compensated with the cascodes off (residual 11.6 mV). The fast
+units keep 9/2.
+
+Hold gate charge reaching VOFF through the inner switch
+-------------------------------------------------------
+
+With both switches of the T gate on COMP, the outer switch's charge reached VOFF through the inner switch,
+which was still closing, and VOFF stepped by -0.77 mV at tt and -1.18 mV at ff_hot when COMP fell. The outer
+switch now opens on the slow copy of COMP after the inner one, and full-size dummies take the inner
+switch's charge, which brings the step to -0.14, +0.19 and -0.47 mV at tt, ss_cold and ff_hot in the
+hold bench on the schematic (fast range).
+
+Layout couplings add about 0.2 mV
+---------------------------------
+
+On the extracted core the residual without mismatch is 0.16 to 0.30 mV above the schematic's, at tt and at
+ff, 85 C, 1.62 V in both ranges (budget runs). The hold step grows from -0.12 mV to -0.32 mV at tt, and VY
+couples 0.6 fF into VOFF, so VOFF drifts by up to 0.5 mV over a comparison with VY at a rail (hold bench,
+fast range at tt). Both stay inside their rows. The cause of the rest is not found yet.
+
+Open pair switches stealing the LP tail
+---------------------------------------
+
+The fifteen parked pairs' drain switches (pfet_01v8, L 0.15) leak from X1 and X2 into TAIL at ff and 85 C,
+and the selected pair carried 96.7% of the LP tail at STROBE at ff, 85 C, 1.62 V. At L 0.5 it carries
+99.2%.
+
+VY above VDD after a read
+-------------------------
+
+When EN fell after a fast read with VY at the upper rail, the bias parked VBPC at VDD within 5 ns and the
+cascodes' gate step lifted the floating VY to 2.045 V at tt, and then VBP lifted X2 to 2.22 V. Pfets on
+X1, X2 and VY now hold them at VDD while EN is low.
+
+Planted key read inverted
+-------------------------
+
+The first read with a planted key read all 32 bits inverted, because a pair whose first device has the
+higher threshold reads 0. The convention is now taken from that run and held by a test.
+
+Latch clear at power-up
+-----------------------
+
+The NAND SR latch of puf_latch had no defined state, and an operating point left it at its balance point,
+where it drew 69 uA until the first STROBE. EN now clears it, and the read bench's idle current before
+START is 0.10 uA, the IBIAS stack alone.
+
+Bias boost ending inside the first compensation
+-----------------------------------------------
+
+The boost timer (50 nA into 0.83 pF) ran to the trip point of an L 1 inverter near 0.6 V, not half the
+supply, so the boost ended 19 to 24 us after EN, inside the first fast compensation. Two 50 nA units into
+0.62 pF end it at 6.2 to 9.4 us at every corner and crossing. The bias bench now puts breakpoints every
+2.5 ns around EN and around the boost's end, and settle.py refuses a run whose step there is longer than
+5 ns.
+
+VREF tied to VRST during the boost
+----------------------------------
+
+With the boost driving VREF and VRST as one node, VOFF and VREF were one node in the first reset, the loop
+had no error signal, and the core's start-up current moved both by about 50 mV at ss_cold. VREF and VRST
+now have their own boost legs.
+
+Leaking open pfet switches in the bias
+--------------------------------------
+
+pfet_01v8 at L 0.15 leaks 3.3 nA/um at ff_hot, and the open boost and range switches fed about 10 nA into
+VREF through their floating legs, 7 mV at ff_hot in LP. At L 0.5 the shift is gone.
+
+VBS source in triode at ss_cold
+-------------------------------
+
+An operating point at ss_cold showed 0.097 V across the VBS branch's PMOS source, which carried 22 nA
+against 30 nA in its twin. The sizing script had left out the replica's body effect. The source is now a
+weak-inversion 1/2 mirror from its own diode, and the follower pair is twice as wide.
+
+Mirror diodes of unequal width
+------------------------------
+
+A W 2 diode against a W 1 output gave 46 nA instead of 25 nA, because the kit's W 2 bin carries as much as
+W 1. The diode is now two W 1 devices.

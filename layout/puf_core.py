@@ -37,6 +37,8 @@ ROWS = [
 # lines (the gates of every short device) are kept apart from the analog nets by a VSS line.
 RAILS = ["VSS", "VY", "VDD"]
 SHIELDED = "VOFF"
+# inner nets that keep their names through extraction, for the benches' initial guesses and probes
+NAMED = ["MIR", "NB1", "NB2", "SD1", "SD2"]
 
 END = 0.29            # diffusion beyond the gate, room for one contact
 TRACK_PITCH = 0.6
@@ -327,8 +329,8 @@ def draw(ports, devices):
     for net, x in trunk_x.items():
         if net != SHIELDED:
             low, high = min(spans[net]) - 0.3, max(spans[net]) + 0.3
-            label(cell, net, ports, MET1, x, low - 0.8)
-            box(cell, MET1, x - 0.13, low - (0.8 if net in ports else 0), x + 0.13, high)
+            label(cell, net, ports + NAMED, MET1, x, low - 0.8)
+            box(cell, MET1, x - 0.13, low - (0.8 if net in ports + NAMED else 0), x + 0.13, high)
 
     # VOFF trunk on metal 4 over a grounded metal 3 shield, joined to the hold capacitor's top plate
     x = trunk_x[SHIELDED]

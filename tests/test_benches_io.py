@@ -8,6 +8,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop_margin  # noqa: E402
+import netlist  # noqa: E402
 import measure  # noqa: E402
 import ngpipe  # noqa: E402
 import runenv  # noqa: E402
@@ -138,3 +139,14 @@ def test_range_flag_reads_both_spellings(text, value):
 def test_range_flag_refuses_other_values(text):
     with pytest.raises(ValueError):
         runenv.range_flag(text)
+
+
+# CONTROL SOURCES
+def test_control_starts_high_with_an_edge_at_zero():
+    text = netlist.control_source("comp", "comp", 1.8, [(0, 1), (6.5e-6, 0)])
+    assert "pwl(0 1.8 6.5e-06 1.8 6.502e-06 0)" in text
+
+
+def test_control_starts_low_and_skips_repeated_levels():
+    text = netlist.control_source("chop", "chop", 1.8, [(2e-9, 1), (3e-9, 1), (7e-6, 0)])
+    assert "pwl(0 0 2e-09 0 4e-09 1.8 7e-06 1.8 7.002e-06 0)" in text

@@ -133,3 +133,30 @@ def test_worst_keeps_sign_in_both_orders(values, expected):
 def test_worst_rejects_empty_or_nan(values):
     with pytest.raises(measure.MeasureError):
         measure.worst(values)
+
+
+# KNOWN SLOPE
+def test_known_slope_brackets_in_one_step():
+    calls = []
+
+    def line(x):
+        calls.append(x)
+        return 3.0 * (x - 1.0)
+    root, history = measure.find_crossing(line, 0.0, 0.1, increasing=True, tolerance=1e-9,
+                                          max_evaluations=6, slope=3.0)
+    assert root == pytest.approx(1.0, abs=1e-9)
+    assert calls[1] == pytest.approx(1.25)
+    assert len(history) == 3
+
+
+@pytest.mark.parametrize("slope", [0.3, 30.0])
+def test_wrong_slope_still_finds_root(slope):
+    root, _ = measure.find_crossing(lambda x: math.tanh(4.0 * (0.7 - x)), 0.0, 0.05, increasing=False,
+                                    tolerance=1e-9, max_evaluations=30, slope=slope)
+    assert root == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope", [0.0, -1.0])
+def test_slope_must_be_positive(slope):
+    with pytest.raises(ValueError):
+        measure.find_crossing(lambda x: x, 0.0, 0.1, increasing=True, tolerance=1e-6, max_evaluations=5, slope=slope)
