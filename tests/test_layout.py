@@ -69,7 +69,7 @@ def test_core_is_drawn_with_every_device_and_labelled_ports(tmp_path):
     import gdstk
     cell = gdstk.read_gds(str(gds)).top_level()[0]
     ports, devices = layout.read_netlist(os.path.join(ROOT, "spice", "puf_core.sp"))
-    assert {label.text for label in cell.labels} == set(ports)
+    assert {label.text for label in cell.labels} == set(ports) | set(layout.NAMED)
     poly = [p for p in cell.polygons if (p.layer, p.datatype) == layout.POLY]
     diff = [p for p in cell.polygons if (p.layer, p.datatype) == layout.DIFF]
     gates = gdstk.boolean(poly, diff, "and")
