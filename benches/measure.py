@@ -77,6 +77,14 @@ def find_crossing(function, start, step, increasing, tolerance, max_evaluations,
     return root, history
 
 
+def slope_near_root(history):
+    """Magnitude of the slope between the two points of HISTORY nearest zero, or None for fewer than two."""
+    if len(history) < 2:
+        return None
+    (x1, y1), (x2, y2) = sorted(history, key=lambda point: abs(point[1]))[:2]
+    return abs((y2 - y1) / (x2 - x1)) if x2 != x1 and y2 != y1 else None
+
+
 def loop_from_closed(h):
     """Loop gain T of a unity-feedback loop from its closed-loop response H = T / (1 + T)."""
     if h == 1:

@@ -65,6 +65,24 @@ def control_source(name, node, level, edges, rise=2e-9, resistance="1k"):
             f"R{name} {name}_src {node} {resistance}\n")
 
 
+def read_controls(bits, level):
+    """Control sources of a read's first bits from EN, with pair k selected in bit k."""
+    lines = [control_source("en", "en", level, [(bits[0]["reset"], 1)])]
+    yrst, comp, split, chop, strobe = [], [], [], [], []
+    for index, bit in enumerate(bits):
+        yrst += [(bit["reset"], 1), (bit["yrst_end"], 0)]
+        # COMP presets VOFF through the first reset only
+        comp += [(bit["reset"] if index == 0 else bit["yrst_end"], 1), (bit["comp_end"], 0)]
+        split += [(bit["reset"], 1), (bit["select"], 0)]
+        chop += [(bit["chop"], 1), (bit["select"], 0)]
+        strobe += [(bit["strobe"], 1), (bit["capture"], 0)]
+        lines.append(control_source(f"sel{index}", f"sel{index}", level, [(bit["select"], 1), (bit["capture"], 0)]))
+    for name, edges in (("yrst", yrst), ("comp", comp), ("split", split), ("chop", chop), ("strobe", strobe)):
+        lines.append(control_source(name, name, level, edges))
+    lines += [f"Vsel{k} sel{k} 0 0" for k in range(len(bits), 16)]
+    return "".join(line if line.endswith("\n") else line + "\n" for line in lines)
+
+
 def bit_times(fast, start, count=1):
     """Edge times of the first COUNT bits of a read whose EN rises at START, one dict per bit."""
     period = PERIOD[fast]

@@ -12,6 +12,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+def printed_values(output, names, text):
+    """Each NAME printed as 'NAME = number' in OUTPUT, the last where printed twice."""
+    found = {}
+    for name in names:
+        # the library prefixes its lines with stdout
+        matches = re.findall(rf"^(?:stdout )?\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", output, re.M | re.I)
+        if not matches:
+            raise SimulationError(f"{name} was not printed by: {text}\n{output[-1500:]}")
+        found[name] = float(matches[-1])
+    return found
+
+
 class Session:
     def __init__(self, deck, folder, log_name="ngspice.log"):
         if not os.path.exists(deck):
@@ -45,14 +57,7 @@ class Session:
 
     def values(self, text, names):
         """Run control lines and read each NAME printed as 'NAME = number'."""
-        output = self.command(text)
-        found = {}
-        for name in names:
-            matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", output, re.M | re.I)
-            if not matches:
-                raise SimulationError(f"{name} was not printed by: {text}\n{output[-1500:]}")
-            found[name] = float(matches[-1])
-        return found
+        return printed_values(self.command(text), names, text)
 
     def close(self):
         if self.process.poll() is None:

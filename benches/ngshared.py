@@ -2,10 +2,9 @@ import ctypes
 import ctypes.util
 import json
 import os
-import re
 import traceback
 
-from ngpipe import FAILURES, NUMBER, STEPPING, SimulationError
+from ngpipe import FAILURES, STEPPING, SimulationError, printed_values
 
 LIBRARY = "libngspice.so"
 # the library cuts longer command lines without a word
@@ -75,14 +74,7 @@ class Session:
 
     def values(self, text, names):
         """Run control lines and read each NAME printed as 'NAME = number'."""
-        output = self.command(text)
-        found = {}
-        for name in names:
-            matches = re.findall(rf"^(?:stdout )?\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", output, re.M | re.I)
-            if not matches:
-                raise SimulationError(f"{name} was not printed by: {text}\n{output[-1500:]}")
-            found[name] = float(matches[-1])
-        return found
+        return printed_values(self.command(text), names, text)
 
     def run_to(self, time, analysis=None):
         """Start ANALYSIS, or resume the paused one, and pause at the first step past TIME."""

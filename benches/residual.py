@@ -39,21 +39,7 @@ def deck(run, crossed):
     for pair in (0, 1):
         lines += [f"Vgp{pair} gp{pair}_src vcm pwl(0 0 1 0)", f"Rgp{pair} gp{pair}_src gp{pair} 10k",
                   f"Vgn{pair} gn{pair}_src vcm pwl(0 0 1 0)", f"Rgn{pair} gn{pair}_src gn{pair} 10k"]
-    # CONTROLS
-    lines.append(netlist.control_source("en", "en", vdd, [(first["reset"], 1)]))
-    yrst, comp, split, chop, strobe = [], [], [], [], []
-    for index, bit in enumerate((first, later)):
-        yrst += [(bit["reset"], 1), (bit["yrst_end"], 0)]
-        comp += [(bit["reset"] if index == 0 else bit["yrst_end"], 1), (bit["comp_end"], 0)]
-        split += [(bit["reset"], 1), (bit["select"], 0)]
-        chop += [(bit["chop"], 1), (bit["select"], 0)]
-        strobe += [(bit["strobe"], 1), (bit["capture"], 0)]
-        lines.append(netlist.control_source(f"sel{index}", f"sel{index}", vdd,
-                                            [(bit["select"], 1), (bit["capture"], 0)]))
-    for name, edges in (("yrst", yrst), ("comp", comp), ("split", split), ("chop", chop), ("strobe", strobe)):
-        lines.append(netlist.control_source(name, name, vdd, edges))
-    for k in range(2, 16):
-        lines.append(f"Vsel{k} sel{k} 0 0")
+    lines.append(netlist.read_controls([first, later], vdd).rstrip("\n"))
     lines.append(netlist.bench_netlist({"XPAIR0": crossing(0), "XPAIR1": crossing(1)}, path=run.top))
     lines.append(".end")
     return "\n".join(lines) + "\n", (first, later)
@@ -84,13 +70,7 @@ def search(session, pair, start, increasing, fork, strobe, shares, step=STEP, sl
     root, history = measure.find_crossing(evaluate, start, step, increasing=increasing, tolerance=TOLERANCE,
                                           value_tolerance=VALUE_TOLERANCE, max_evaluations=MAX_EVALUATIONS,
                                           slope=slope)
-    return root, len(history), gain(history)
-
-
-def gain(history):
-    """Slope of VY - VOFF against the gate drive, from the two points nearest the root."""
-    (x1, y1), (x2, y2) = sorted(history, key=lambda point: abs(point[1]))[:2]
-    return abs((y2 - y1) / (x2 - x1)) if x2 != x1 and y2 != y1 else None
+    return root, len(history), measure.slope_near_root(history)
 
 
 def roots(run, crossed, starts, setup="", probe=None, slope=None):

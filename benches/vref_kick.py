@@ -28,22 +28,7 @@ def deck(run):
              "* pair 0 gates on VCM plus and minus half the drive",
              "Vgp gp0_src vcm 0", "Rgp gp0_src gp0 10k", "Vgn gn0_src vcm 0", "Rgn gn0_src gn0 10k"]
 
-    # SEQUENCE
-    # COMP is high through the first reset only; a later bit's reset has YRST and SPLIT alone
-    lines.append(netlist.control_source("en", "en", vdd, [(first["reset"], 1)]))
-    yrst, comp, split, chop, strobe = [], [], [], [], []
-    for index, bit in enumerate((first, second)):
-        yrst += [(bit["reset"], 1), (bit["yrst_end"], 0)]
-        comp += [(bit["reset"] if index == 0 else bit["yrst_end"], 1), (bit["comp_end"], 0)]
-        split += [(bit["reset"], 1), (bit["select"], 0)]
-        chop += [(bit["chop"], 1), (bit["select"], 0)]
-        strobe += [(bit["strobe"], 1), (bit["capture"], 0)]
-        lines.append(netlist.control_source(f"sel{index}", f"sel{index}", vdd,
-                                            [(bit["select"], 1), (bit["capture"], 0)]))
-    for name, edges in (("yrst", yrst), ("comp", comp), ("split", split), ("chop", chop), ("strobe", strobe)):
-        lines.append(netlist.control_source(name, name, vdd, edges))
-    for k in range(2, 16):
-        lines.append(f"Vsel{k} sel{k} 0 0")
+    lines.append(netlist.read_controls([first, second], vdd).rstrip("\n"))
     lines.append(netlist.bench_netlist({"XPAIR0": pair0}, path=run.top))
     lines.append(".end")
     return "\n".join(lines) + "\n", first, second

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Sizes of puf_latch from the gm/ID tables, each printed with its reason."""
-
 import os
 import re
 import subprocess

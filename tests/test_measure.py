@@ -160,3 +160,15 @@ def test_wrong_slope_still_finds_root(slope):
 def test_slope_must_be_positive(slope):
     with pytest.raises(ValueError):
         measure.find_crossing(lambda x: x, 0.0, 0.1, increasing=True, tolerance=1e-6, max_evaluations=5, slope=slope)
+
+
+# SLOPE NEAR THE ROOT
+def test_slope_from_the_two_points_nearest_zero():
+    history = [(0.0, -3.0), (5.0, 12.0), (1.2, 0.6), (0.9, -0.3)]
+    assert measure.slope_near_root(history) == pytest.approx(3.0)
+    assert measure.slope_near_root(list(reversed(history))) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("history", [[], [(1.0, 0.0)], [(1.0, 2.0), (1.0, 3.0)]])
+def test_slope_needs_two_distinct_points(history):
+    assert measure.slope_near_root(history) is None
