@@ -135,6 +135,9 @@ class Session:
         return reply["result"]
 
     def close(self):
+        # the library keeps every circuit it loaded, so a process that runs decks in turn must free them
+        for line in ("destroy all", "remcirc"):
+            self.library.ngSpice_Command(line.encode())
         self.log.close()
 
     def __enter__(self):
