@@ -44,11 +44,15 @@ window: all
 	$(PYTHON) design/vy_window.py
 
 # LAYOUT
-.PHONY: layout
+.PHONY: layout layout_png
 layout: $(BUILD)/gds/puf_core.gds
 
 $(BUILD)/gds/puf_core.gds: layout/puf_core.py spice/puf_core.sp
 	$(PYTHON) layout/puf_core.py spice/puf_core.sp $@
+
+# the layout picture in doc/ is made by this target and committed
+layout_png: $(BUILD)/gds/puf_core.gds
+	$${PYTHON_EXE:-python3} layout/render_png.py $< doc/puf_core_layout.png 300 960 $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 extract: $(BUILD)/extracted/puf_core.spice
 

@@ -55,7 +55,7 @@ Results
 
 The figures come from one ``make crossings`` run on commit e0b0b09. In that run the residual bench
 failed at fs_cold_low in LP, because a search that ended on its first point left no slope to pass on.
-That case was run again alone after the fix (commit CROSSINGS_FIX_COMMIT), and its figure is the rerun's.
+That case was run again alone after the fix (commit 410f185), and its figure is the rerun's.
 Nothing else missed a row.
 
 .. list-table:: Shortest benches at the crossings

@@ -99,9 +99,9 @@ was changed for every finding. The last column names the bench or run that cover
      - The lvt hold gate leaked 48 nA at ff_hot with VY at the upper rail, so VOFF climbed 145 to 301 mV
        over one fast comparison.
      - high
-     - A T switch whose middle node is clamped to VRST while open. VOFF now drifts by at most 0.5 mV over a
-       comparison with VY at either rail, and the closed switch measures at most about 35 kOhm across VREF
-       +- 250 mV at ss_cold.
+     - A T switch whose middle node is clamped to VRST while open. VOFF now drifts by at most 0.7 mV over a
+       comparison with VY at either rail, and the closed switch measures at most 35.5 kOhm across VREF
+       +- 250 mV (CI and crossings runs, extracted core).
      - hold (rows hold_drift and hold_switch_resistance, and hold_drift_hot at ss and ff at 85 C in
        signoff/crossings.toml)
    * - DR14
@@ -121,9 +121,9 @@ was changed for every finding. The last column names the bench or run that cover
      - VY's reset to VREF kicked VREF by up to 29 mV, and VREF still moved by 0.35 mV between COMP falling
        and STROBE.
      - medium
-     - VY is reset to VRST, a separate copy of VREF. VREF moves by at most 12 uV from COMP falling to
-       STROBE of bit 1 after either rail at the three corners.
-     - benches/vref_kick.py (design bench), budget runs (vref_move_mv)
+     - VY is reset to VRST, a separate copy of VREF. VREF moves by at most 5 uV from COMP falling to
+       STROBE of bit 1 after either rail (budget runs at tt and at ff, 85 C, 1.62 V).
+     - budget runs (vref_move_mv), benches/vref_kick.py (design bench)
    * - DR17
      - With identical pairs a read is a coin toss, so function_corners could never be met.
      - medium

@@ -284,3 +284,44 @@ Mirror diodes of unequal width
 
 A W 2 diode against a W 1 output gave 46 nA instead of 25 nA, because the kit's W 2 bin carries as much as
 W 1. The diode is now two W 1 devices.
+
+Key bench compensating from a wrong operating point
+---------------------------------------------------
+
+The key bench's controls were written with their first edge at time zero, and the control sources then
+started low, so the operating point had COMP and SPLIT low and VA held an uncompensated VOFF 0.34 V from
+VREF. The share at SEL then put an offset of several mV on every pair, and the CI run of commit 4ad266c
+counted 7.8% flips at ff_hot in the fast range. A control source now starts high when its first edge is at
+zero, and the same run shows no flip in any sample (CI run of commit 410f185).
+
+Measuring at STROBE between long steps
+--------------------------------------
+
+With steps of 15 us in LP, ngspice's 'meas find at' returned the value of a point one step before STROBE,
+and trapezoidal integration rang from point to point on TAIL, so the selected pair's share read 96% and
+four ss_cold fast samples read -1.1 to -1.6 mV in the CI run of commit 4ad266c. The residual and key
+benches now read VY - VOFF and the share by interpolating between the two points around STROBE, integrate
+by gear, and step at most 0.5 us in the fast range and 2 us in LP. The same samples read +0.2 mV.
+
+Search that ended on its first point
+------------------------------------
+
+A later bit's search that met its tolerance on its first point left no slope to pass on, and the bench
+stopped with an error in 6 of 120 runs of the CI run of commit e0b0b09. The slope is now None where fewer
+than two points exist.
+
+Library sessions that kept their circuits
+-----------------------------------------
+
+ngspice as a library keeps every circuit that it sourced, so the budget script, which runs about ten decks
+in one process, grew to 4.8 GB a worker and two workers were killed for memory. A session now destroys its
+plots and removes its circuit when it closes, and a process stays near 460 MB.
+
+Aux-swap fault without a margin on the extracted core
+-----------------------------------------------------
+
+With the aux pair swapped, the loop bench's operating point lands at a rail in 3 of 6 runs on the extracted
+core, the loop gain is below one at the lowest frequency and no margin is measured, so signoff counts no
+catch. The inner nets that the initial guess names are now labelled in the layout, which did not change
+this. The fault is listed as a miss. A second circuit fault, the inner hold pfet on COMP instead of COMPB,
+is caught by the hold switch resistance row (221 kOhm at tt, 27 MOhm at ss_cold in the fast range).

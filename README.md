@@ -37,12 +37,43 @@ into VOFF. VY is reset to VRST, a copy of VREF, so the reset never disturbs the 
 Results
 -------
 
-Every figure below comes from one run, the CI run of commit RESULTS_COMMIT (`bash .ci/run` in a clean
+Every figure below comes from one run, the CI run of commit 410f185 (`bash .ci/run` in a clean
 clone). puf_core is simulated from its extracted layout (Magic, capacitance only) in every bench, the other
 blocks from their schematics with junction areas. The worst value is taken over tt, ss_cold and ff_hot
 unless a single corner is named.
 
-RESULTS_TABLE
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| residual offset, every bit measured | within +-1 mV | -0.092 to +0.470 mV over 120 samples, worst +0.470 mV | ff_hot fast, sample 9 | met, extracted core |
+| residual offset at ff, 85 C, 1.62 V (own row) | within +-1 mV | -0.055 to +0.387 mV over 10 samples | fast, sample 3 | met, extracted core |
+| key flips against typical | at most 0.05 | 0 in every sample (320 bits at each corner and range) | ss_cold and ff_hot | met, extracted core |
+| loop phase margin | at least 50 deg | 80.4 deg | ff_hot fast | met, extracted core |
+| bias settling, fast | at most 20 us, 16 us before the first reset ends | 15.3 us | ss_cold | met |
+| bias settling, LP | at most 100 us, 61 us before the first reset ends | 26.25 us | tt | met |
+| read time, fast | at most 500 us | 379.0 us | tt | met |
+| bit time, LP | at most 300 us | 274.7 us | tt | met |
+| supply current, fast | at most 20 uA | 5.78 uA | tt | met |
+| supply current, LP | at most 2 uA | 0.95 uA | tt | met |
+| read errors, typical with mismatch, planted key | 0 | 0 in 3 samples, both ranges | tt | met |
+| read errors, every corner, planted key | 0 | 0 | every corner, both ranges | met |
+| hold drift over a comparison (own row) | at most 1 mV | 0.69 mV | ff_hot LP | met |
+| hold switch resistance (own row) | at most 100 kOhm | 35.5 kOhm | ss_cold LP | met |
+| selected pair's share of the tail (own row) | at least 99% | 99.92% | tt LP, sample 12 | met |
+| ones fraction (stretch) | 0.45 to 0.55 | 0.497 | tt, 20 samples | met |
+| model agreement | at most 0.3 mV | not built | | pending |
+| native instability (stretch) | below 1% | not built | | pending |
+| sequencer bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built | | pending |
+
+puf_core passes DRC in KLayout and Magic and LVS in signoff/puf_core.toml (161 devices, 97.7 x 318.2 um,
+31091 um2 with the tap strips), and its layout fault (a missing via 3 array on the MIM plates) is caught by
+LVS. The hold-phase fault (the inner hold pfet on COMP) is caught by the hold switch resistance row. The
+aux-swap fault is not caught on the extracted core and is listed as pending.
+
+The sequencer is simulated in d_cosim, which draws no current, so the supply currents above leave out its
+own current. Its flow's power report is not made yet.
+
+The CI run took 55.5 minutes on 8 cores and 387 CPU-minutes, against 30 minutes and 200 CPU-minutes, so
+the CI budget is missed and listed as pending (ci_budget).
 
 Blocks
 ------
@@ -122,6 +153,9 @@ present it holds:
 | native_instability | not built yet (stretch row, needs puf_model) |
 | puf_model | not built yet |
 | fault_model_figure, fault_logic | not built yet |
+| puf16:faults:aux_swapped | the loop bench finds no margin in 3 of 6 runs with the aux pair swapped, so no catch |
+| ci_budget | CI takes 55.5 minutes and 387 CPU-minutes, against 30 minutes and 200 CPU-minutes |
+| handover_kick | VY still moves by 32 to 37 mV just after SEL in the fast range with the pair at its balance |
 
 Design notes
 ------------
