@@ -52,7 +52,7 @@ def drive(session, pair, vd, at):
 
 
 def comparison(session, pair, vd, fork, strobe):
-    """VY - VOFF just before STROBE, and the selected pair's share of the tail current there."""
+    """VY - VOFF at STROBE, before its edge acts, and the selected pair's share of the tail current there."""
     def run(branch):
         drive(branch, pair, vd, fork)
         selected = " + ".join(f"{DEVICE.format(pair, k)}[id]" for k in (1, 2))
