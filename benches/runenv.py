@@ -36,7 +36,9 @@ def local_deck(path, header, fast, core=None, params=None):
     lines = [title, header.rstrip("\n"), f".param fast_range={fast}"]
     lines += [f".include {cell}" for cell in cell_files(core=core)]
     for line in body:
-        if re.match(r"\.include\s+\$ROOT/spice/", line, re.I):
+        # the cells come from the lines above, and puf16.sp, which only wires them, stays
+        match = re.match(r"\.include\s+\$ROOT/spice/(\w+)\.sp", line, re.I)
+        if match and match.group(1) in CELLS:
             continue
         match = re.match(r"\.param\s+(\w+)\s*=", line, re.I)
         if match and params and match.group(1) in params:

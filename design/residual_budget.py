@@ -139,14 +139,13 @@ def budget(corner, fast, spice, folder, sigmas, tables, core):
     quiet = open(os.devnull, "w")
     sys.stdout = quiet
     straight, _, shares, _, probes, slope = residual.roots(run, False, {}, probe=Probe(fast))
-    crossed = residual.roots(run, True, straight, slope=slope)[0]
-    rows = {"systematic": {label: (crossed[label] - straight[label]) / 2 for label in LABELS}}
+    swapped = residual.roots(run, True, residual.swapped_starts(straight), slope=slope)[0]
+    rows = {"systematic": residual.offsets(straight, swapped)[0]}
     if core:
         drawn = make_run(corner, fast, spice, folder, core)
         drawn_straight, _, _, _, _, drawn_slope = residual.roots(drawn, False, {})
-        drawn_crossed = residual.roots(drawn, True, drawn_straight, slope=drawn_slope)[0]
-        rows["systematic, extracted"] = {label: (drawn_crossed[label] - drawn_straight[label]) / 2
-                                         for label in LABELS}
+        drawn_swapped = residual.roots(drawn, True, residual.swapped_starts(drawn_straight), slope=drawn_slope)[0]
+        rows["systematic, extracted"] = residual.offsets(drawn_straight, drawn_swapped)[0]
     for group, (instance, ranges) in GROUPS.items():
         units = ranges[fast]
         names = [name for unit in units for name in unit]

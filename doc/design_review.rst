@@ -40,8 +40,11 @@ was changed for every finding. The last column names the bench or run that cover
      - A block deck with a different netlist draws other mismatch for the same seed, so two decks would
        compare different samples.
      - high
-     - Straight and crossed residual decks and the key bench's typical rerun use one netlist in one
-       order. Each bench prints the drawn threshold difference from both decks and fails when they differ.
+     - The residual bench parses one deck and searches it twice, once with pairs 0 and 1 as drawn and
+       once with each pair's two threshold shifts exchanged (the kit's nfet_01v8 mismatch is delvto alone),
+       which stands for crossed drains with the same draws. The key bench's typical rerun uses the same
+       netlist in the same order. Each bench prints the threshold differences of both runs and fails when
+       they disagree.
      - residual, key
    * - DR5
      - A bias wait before the first LP bit put KEY[0] at 397 us.

@@ -325,3 +325,14 @@ core, the loop gain is below one at the lowest frequency and no margin is measur
 catch. The inner nets that the initial guess names are now labelled in the layout, which did not change
 this. The fault is listed as a miss. A second circuit fault, the inner hold pfet on COMP instead of COMPB,
 is caught by the hold switch resistance row (221 kOhm at tt, 27 MOhm at ss_cold in the fast range).
+
+Residual runs spent a quarter of their time parsing
+---------------------------------------------------
+
+The residual bench parsed two decks per run, one with the pair's drains straight and one crossed, and
+each parse of the kit's models took 6 to 7 s of a 37 to 50 s run. The crossed deck is now the same
+parsed circuit with each pair's two threshold shifts exchanged before the operating point. An ``alter``
+of delvto during a paused transient has no effect on ``resume`` (the device's temperature set-up is not
+run again), so the exchange is made before ``op`` in a branch of its own. On tt, fast range, seed 3, the
+two ways agreed within 9 uV on every root, and the run took 43 s against 49 s with two decks running
+side by side.
