@@ -336,3 +336,19 @@ of delvto during a paused transient has no effect on ``resume`` (the device's te
 run again), so the exchange is made before ``op`` in a branch of its own. On tt, fast range, seed 3, the
 two ways agreed within 9 uV on every root, and the run took 43 s against 49 s with two decks running
 side by side.
+
+BIT's hold was timed from the wrong edge
+----------------------------------------
+
+The first constraints of the sequencer's flow timed BIT's hold from the falling clock edge, so the race
+at the rising edge, which both loads KEY[k] and ends STROBE (and so changes BIT), was never checked. With
+the hold counted from the rising edge, the flow added one cell and the hold slack at the fast corner is
+0.19 ns.
+
+The sequencer draws more than planned
+-------------------------------------
+
+The plan allowed under 1 uA for the sequencer at 1 MHz. The flow's power report (typical Liberty, default
+activity) gives 2.85 uA, 97% of it in the clock tree and the flip-flops' clock pins, so the activity
+assumed barely matters. It fits the fast range's 20 uA with the analog current, and 0.094 uA at
+32.768 kHz fits the LP range's 2 uA. Gating the key register's clock would reduce it.
