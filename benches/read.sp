@@ -121,7 +121,7 @@ let tp = tper
 let tstop = (n2 + ncyc + 6) * tp
 let tstep = tp / 20
 let tmax = tp / 4
-save v(clk) v(start) v(done) v(en) v(strobe) v(bit) v(xdut.vy) v(xdut.voff) i(vdd) i(vib)
+save v(clk) v(start) v(done) v(en) v(strobe) v(comp) v(split) v(bit) v(xdut.vy) v(xdut.voff) i(vdd) i(vib)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 + v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
 + @m.xdut.xpair0.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xpair0.xm2.msky130_fd_pr__nfet_01v8[vth]
@@ -132,7 +132,7 @@ let isupply = -(i(vdd) + i(vib))
 wrdata read.txt v(start) v(done) v(en)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 + v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
-+ v(bit) v(clk) isupply
++ v(bit) v(clk) isupply v(comp) v(split) v(strobe) v(xdut.vy) v(xdut.voff)
 
 * IDLE CURRENT
 * one cycle before START, with the latch cleared by EN low
