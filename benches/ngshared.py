@@ -9,6 +9,8 @@ from ngpipe import FAILURES, STEPPING, SimulationError, printed_values
 LIBRARY = "libngspice.so"
 # the library cuts longer command lines without a word
 LINE_LIMIT = 1000
+# printed times carry 12 digits, so a point within this of a time is that time
+TIME_RESOLUTION = 1e-15
 
 _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
@@ -102,6 +104,10 @@ class Session:
         found = self.values("\n".join(lines), ["t_after", "t_before"] + [f"{n}_{side}" for n in names
                                                                           for side in ("after", "before")])
         t_after, t_before = found["t_after"], found["t_before"]
+        # a point on TIME itself, within the printed digits, is taken as it is
+        for side, point in (("after", t_after), ("before", t_before)):
+            if abs(point - time) <= TIME_RESOLUTION:
+                return {name: found[f"{name}_{side}"] for name in names}
         if not t_before <= time <= t_after or t_after == t_before:
             raise SimulationError(f"time points {t_before:.9g} and {t_after:.9g} s do not bracket {time:.9g} s")
         share = (time - t_before) / (t_after - t_before)

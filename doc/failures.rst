@@ -352,3 +352,22 @@ The plan allowed under 1 uA for the sequencer at 1 MHz. The flow's power report 
 activity) gives 2.85 uA, 97% of it in the clock tree and the flip-flops' clock pins, so the activity
 assumed barely matters. It fits the fast range's 20 uA with the analog current, and 0.094 uA at
 32.768 kHz fits the LP range's 2 uA. Gating the key register's clock would reduce it.
+
+The model counted settling and reset wrongly
+--------------------------------------------
+
+puf_model counted the first bit's settling from COMP rising, which includes the preset, while YRST holds
+VY and the loop can't act, so its settling error came out about 12 times too small in LP. It also kept
+the time of the last COMP opening across a power-down, so the VY reset's share was added to the second
+read's first bit and not to the first read's. Settling now starts when YRST falls with COMP high, and a
+power-down clears the opening time. Both were found by the sequencer's bench with K_RESET = 0.05,
+TAU_LOOP = 24 us and V_PRESET = 10 mV in LP.
+
+The model leaked where the transistors don't
+--------------------------------------------
+
+The first model put the hold gate's whole rail leakage into every comparison, so the later bit read
+0.05 mV above the transistors (tt, fast, seed 3), whose residual is taken with the pair at its balance,
+where VY stays near VREF and nothing leaks. The leakage now scales with VY's expected swing (the gain
+times the pair's distance from its balance) up to the rail, and the model bench compares both at the
+balance (agreement 0.026 mV where it was 0.096 mV).
