@@ -191,6 +191,7 @@ def main():
 
     for name, value in sorted(parameters.items()):
         print(f"model_{name.lower()} = {value:.9g}")
+    print(f"model_q_inj_fc = {parameters['Q_INJ'] * 1e15:.6f}")
     for label in LABELS:
         print(f"offset_{label}_mv = {transistors[label] * 1e3:.6f}")
         print(f"model_offset_{label}_mv = {model[label] * 1e3:.6f}")
