@@ -62,8 +62,11 @@ def balance(session):
         session.command(f"alter {first} = {mean:.15g}\nalter {second} = {mean:.15g}")
 
 
-def characterise(session, times, run, aux):
-    """Model parameters from balanced pairs: one comparison at zero input, and one with VY sent to each rail."""
+def characterise(session, times, run, aux, gain_step=None):
+    """Model parameters from balanced pairs: one comparison at zero input, and one with VY sent to each rail.
+
+    GAIN_STEP, where given, adds a comparison at that input, whose difference from zero sets GAIN.
+    """
     first, later = times
     period = first["period"]
     fork0 = first["select"] - period / 4
@@ -92,6 +95,7 @@ def characterise(session, times, run, aux):
         return found
 
     zero = session.branch(lambda branch: trace(branch, 0.0))
+    stepped = session.branch(lambda branch: trace(branch, gain_step)) if gain_step else None
     rails = [session.branch(lambda branch: trace(branch, sign * residual.RAIL_DRIVE)) for sign in (1, -1)]
     c_hold = hold_capacitance(core_netlist(run))
     hold_time = points["strobe"] - points["shared"]
@@ -114,6 +118,8 @@ def characterise(session, times, run, aux):
         parameters.setdefault("V_RAIL_SET", []).append(abs(swing))
     if "I_LEAK_UP" not in parameters or "I_LEAK_DOWN" not in parameters:
         raise measure.MeasureError("both rail drives left VY on the same side")
+    if stepped:
+        parameters["GAIN"] = (stepped["strobe"]["dvy"] - zero["strobe"]["dvy"]) / gain_step
     parameters["K_RESET"] = sum(parameters.pop("K_RESET_SET")) / 2
     parameters["V_RAIL"] = sum(parameters.pop("V_RAIL_SET")) / 2
     return parameters, zero["strobe"]["dvy"]
