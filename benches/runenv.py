@@ -100,7 +100,7 @@ def from_environment(description):
         try:
             env = os.environ
             run = Run(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_CORNER"],
-                      float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), int(env.get("SIGNOFF_SEED", "0")),
+                      float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]), int(env.get("SIGNOFF_SEED") or 0),
                       range_flag(env["SIGNOFF_FAST_RANGE"]))
         except KeyError as missing:
             parser.error(f"signoff variable {missing} is not set; give --corner for a local run")
