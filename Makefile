@@ -43,6 +43,14 @@ crossings: extract
 window: all
 	$(PYTHON) design/vy_window.py
 
+# DATASHEET
+# results table and plots from one sign-off output: make plots RUN="CI run of commit 1234567"
+.PHONY: plots
+plots:
+	@test -n "$(RUN)" || { echo "make plots: give RUN=\"CI run of commit ...\""; exit 1; }
+	$(PYTHON) design/results_table.py $(or $(SIGNOFF),build/signoff) --run "$(RUN)"
+	$(PYTHON) design/plots.py $(or $(SIGNOFF),build/signoff) --run "$(RUN)"
+
 # LAYOUT
 .PHONY: layout layout_png
 layout: $(BUILD)/gds/puf_core.gds

@@ -100,6 +100,11 @@ The project needs, on the PATH or in the system:
 - ngspice 45 with d_cosim, and its shared library libngspice.so, which the residual and key benches load
   so that a paused transient can be forked
 - Verilator 5 with ngspice's vlnggen, which builds the sequencer's co-simulation library from source
+- Icarus Verilog 13 (iverilog, vvp), which runs the model and the sequencer's bench and reset test. The
+  bench uses Icarus rather than Verilator because it is four-state and runs the model's reals, $exp and
+  $dist_normal as written
+- Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME (platform sky130hd), for the sequencer's
+  flow (flow/run_flow.py)
 - Magic, netgen and KLayout, which signoff uses for extraction, LVS and DRC
 - the SKY130 PDK (sky130A) under $PDK_ROOT
 - Python 3 with NumPy, pytest and gdstk (`python3 -m pip install -r requirements.txt`)
@@ -137,6 +142,9 @@ Other design runs, outside CI:
 | `make crossings` | each block's shortest bench at the crossings outside CI (doc/crossings.rst) |
 | `make window` | the VY window and tail headroom at 1.62 V, -40 C and 85 C, one labelled row a case |
 | `make layout`, `make extract` | build/gds/puf_core.gds and build/extracted/puf_core.spice |
+| `python3 flow/run_flow.py` | the sequencer's stock flow on sky130hd, into build/flow/ |
+| `python3 benches/seq_bench.py`, `python3 benches/seq_reset.py` | the sequencer's bench and reset test in Icarus |
+| `python3 benches/model.py --corner tt --seed 1 --fast 1` | the model against the transistors' residual for one sample |
 
 `.ci/run` installs what is missing, runs `make check` with an empty HOME and prints its wall and CPU time.
 
@@ -162,4 +170,5 @@ Design notes
 
 doc/design_review.rst keeps the findings of the plan's reviews, with their fixes and the benches that cover
 them. doc/residual_budget.rst holds the measured residual budget, doc/crossings.rst the runs at the
-crossings, and doc/failures.rst a short note on each design failure met so far, with its cause and fix.
+crossings, doc/model.rst the real-number model and how its parameters are measured, doc/datasheet.rst the
+datasheet, and doc/failures.rst a short note on each design failure met so far, with its cause and fix.
