@@ -37,14 +37,14 @@ into VOFF. VY is reset to VRST, a copy of VREF, so the reset never disturbs the 
 Results
 -------
 
-Every figure below comes from one run, the CI run of commit 410f185 (`bash .ci/run` in a clean
+Every figure below comes from one run, the CI run of commit 30fe202 (`bash .ci/run` in a clean
 clone). puf_core is simulated from its extracted layout (Magic, capacitance only) in every bench, the other
 blocks from their schematics with junction areas. The worst value is taken over tt, ss_cold and ff_hot
 unless a single corner is named.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| residual offset, every bit measured | within +-1 mV | -0.092 to +0.470 mV over 120 samples, worst +0.470 mV | ff_hot fast, sample 9 | met, extracted core |
+| residual offset, every bit measured | within +-1 mV | -0.093 to +0.471 mV over 120 samples, worst +0.471 mV | ff_hot LP, sample 6 | met, extracted core |
 | residual offset at ff, 85 C, 1.62 V (own row) | within +-1 mV | -0.055 to +0.387 mV over 10 samples | fast, sample 3 | met, extracted core |
 | key flips against typical | at most 0.05 | 0 in every sample (320 bits at each corner and range) | ss_cold and ff_hot | met, extracted core |
 | loop phase margin | at least 50 deg | 80.4 deg | ff_hot fast | met, extracted core |
@@ -60,9 +60,10 @@ unless a single corner is named.
 | hold switch resistance (own row) | at most 100 kOhm | 35.5 kOhm | ss_cold LP | met |
 | selected pair's share of the tail (own row) | at least 99% | 99.92% | tt LP, sample 12 | met |
 | ones fraction (stretch) | 0.45 to 0.55 | 0.497 | tt, 20 samples | met |
-| model agreement | at most 0.3 mV | not built | | pending |
-| native instability (stretch) | below 1% | not built | | pending |
-| sequencer bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built | | pending |
+| model agreement | at most 0.3 mV | 0.098 mV, 40 samples | tt LP, sample 12 | met, model against the extracted core |
+| native instability (stretch) | below 1% | 1.04% (estimate from .noise) | tt fast | missed, stretch |
+| sequencer bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | 0, 0, 0, setup 97.3 ns, hold 0.19 ns | slow and fast Liberty | met |
+| hold-gate charge on C_hold (own row) | within +-0.5 fC | -0.338 fC | tt LP | met, model bench |
 
 puf_core passes DRC in KLayout and Magic and LVS in signoff/puf_core.toml (161 devices, 97.7 x 318.2 um,
 31091 um2 with the tap strips), and its layout fault (a missing via 3 array on the MIM plates) is caught by
@@ -70,9 +71,9 @@ LVS. The hold-phase fault (the inner hold pfet on COMP) is caught by the hold sw
 aux-swap fault is not caught on the extracted core and is listed as pending.
 
 The sequencer is simulated in d_cosim, which draws no current, so the supply currents above leave out its
-own current. Its flow's power report is not made yet.
+own current. Its flow's power report gives 2.85 uA at 1 MHz and 0.094 uA at 32.768 kHz (typical Liberty, default activity), which the datasheet adds.
 
-The CI run took 55.5 minutes on 8 cores and 387 CPU-minutes, against 30 minutes and 200 CPU-minutes, so
+The CI run took 57.3 minutes on 8 cores and 432.7 CPU-minutes, against 30 minutes and 200 CPU-minutes, so
 the CI budget is missed and listed as pending (ci_budget).
 
 Blocks
@@ -156,13 +157,8 @@ present it holds:
 
 | key | reason |
 |---|---|
-| puf16:spec:model_agreement | not built yet (puf_model) |
-| puf16:spec:sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup_slack, sequencer_hold_slack | not built yet |
-| native_instability | not built yet (stretch row, needs puf_model) |
-| puf_model | not built yet |
-| fault_model_figure, fault_logic | not built yet |
 | puf16:faults:aux_swapped | the loop bench finds no margin in 3 of 6 runs with the aux pair swapped, so no catch |
-| ci_budget | CI takes 55.5 minutes and 387 CPU-minutes, against 30 minutes and 200 CPU-minutes |
+| ci_budget | CI takes 57.3 minutes and 432.7 CPU-minutes, against 30 minutes and 200 CPU-minutes, after three recorded attempts |
 | handover_kick | VY still moves by 32 to 37 mV just after SEL in the fast range with the pair at its balance |
 
 Design notes
