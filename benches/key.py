@@ -54,6 +54,7 @@ def read_key(run, header, name):
         return branch.values_at(times["strobe"], {"dvy": "v(vy) - v(voff)"})["dvy"]
 
     with ngshared.Session(path, run.folder, f"key_{name}.log") as session:
+        print(f"# {name}: ngspice {session.mode}")
         session.command("save v(vy) v(voff)\nop")
         names = [f"dvth{k}" for k in range(PAIRS)]
         lets = "\n".join(f"let dvth{k} = {DEVICE.format(k, 1)} - {DEVICE.format(k, 2)}" for k in range(PAIRS))

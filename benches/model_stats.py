@@ -113,6 +113,7 @@ def main():
     deck = os.path.join(run.folder, "input_noise.sp")
     with open(deck, "w") as handle:
         handle.write(noise_deck(run))
+    runenv.kit.write_spice_init(run.folder)
     result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=run.folder)
     with open(os.path.join(run.folder, "input_noise.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

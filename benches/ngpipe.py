@@ -1,6 +1,10 @@
 import os
 import re
 import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "design"))
+import kit  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FAILURES = ("error", "timestep too small", "singular matrix", "failed", "aborted")
@@ -29,9 +33,9 @@ class Session:
         if not os.path.exists(deck):
             raise FileNotFoundError(deck)
         self.log = open(os.path.join(folder, log_name), "w")
+        kit.write_spice_init(folder)
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("set num_threads=1")
 
     def command(self, text):
         """Run control lines and return what ngspice printed; any error line raises."""

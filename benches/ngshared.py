@@ -2,11 +2,16 @@ import ctypes
 import ctypes.util
 import json
 import os
+import re
+import sys
 import traceback
 
-from ngpipe import FAILURES, STEPPING, SimulationError, printed_values
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "design"))
+import kit  # noqa: E402
+from ngpipe import FAILURES, STEPPING, SimulationError, printed_values  # noqa: E402
 
 LIBRARY = "libngspice.so"
+MODE_NOTE = re.compile(r"Note: (Compatibility modes selected: .*|No compatibility mode selected!)")
 # the library cuts longer command lines without a word
 LINE_LIMIT = 1000
 # printed times carry 12 digits, so a point within this of a time is that time
@@ -37,14 +42,23 @@ class Session:
         # the callbacks must outlive the library's use of them
         self.callbacks = (_PRINT(self._print), _STATUS(lambda *_: 0), _EXIT(self._exit))
         self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None, None, None)
-        self.command("set num_threads=1")
-        self.command(f"source {deck}")
+        for line in kit.SPICE_INIT:
+            self.command(line)
+        self.mode = self._mode(self.command(f"source {deck}"))
 
     def _print(self, text, _id, _user):
         line = text.decode(errors="replace")
         self.lines.append(line)
         self.log.write(line + "\n")
         return 0
+
+    @staticmethod
+    def _mode(printed):
+        """The compatibility note that ngspice printed while parsing; the library's default mode fails."""
+        notes = MODE_NOTE.findall(printed)
+        if not notes or not notes[-1].startswith("Compatibility modes selected: hs a"):
+            raise SimulationError(f"ngspice did not parse in mode {kit.COMPATIBILITY}: {notes or 'no note'}")
+        return notes[-1]
 
     def _exit(self, status, _unload, _quit, _id, _user):
         self.exited = status

@@ -89,7 +89,9 @@ def session_for(run):
     path = os.path.join(run.folder, "residual.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    return ngshared.Session(path, run.folder, "residual.log"), times
+    session = ngshared.Session(path, run.folder, "residual.log")
+    print(f"# ngspice {session.mode}")
+    return session, times
 
 
 def search_roots(session, times, run, swapped, starts, setup="", probe=None, slope=None):

@@ -33,6 +33,7 @@ def run_case(bench, corner, fast, folder):
         deck, post = DECKS[bench]
         with open(os.path.join(work, "deck.sp"), "w") as handle:
             handle.write(runenv.local_deck(deck, kit.corner_header(corner), fast, runenv.EXTRACTED))
+        kit.write_spice_init(work)
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
         output = result.stdout
         if result.returncode == 0 and post:

@@ -55,6 +55,7 @@ def run_sweep(device, corner):
         deck = os.path.join(work, "sweep.sp")
         with open(deck, "w") as handle:
             handle.write(sweep_deck(device, corner, raw))
+        kit.write_spice_init(work)
         result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
         if result.returncode != 0 or not os.path.exists(raw):
             raise RuntimeError(f"ngspice failed for {device} {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")

@@ -20,6 +20,11 @@ CROSSINGS = {
     "fs_cold_low": {"process": "fs", "vdd": 1.62, "temp": -40, "rc": "typical"},
 }
 
+# signoff's decks run in this compatibility mode, which changes a seed's mismatch draw, so every
+# ngspice that the project starts itself reads the same settings from .spiceinit in its folder
+COMPATIBILITY = "hsa"
+SPICE_INIT = ("set num_threads=1", f"set ngbehavior={COMPATIBILITY}")
+
 MODEL_FILES = ["models_global", "models_fet", "models_bjt", "models_diodes",
                "models_resistors", "models_capacitors"]
 
@@ -62,3 +67,9 @@ def corner_header(corner, mismatch=False, seed=None):
     spec = CORNERS[corner] if corner in CORNERS else CROSSINGS[corner]
     return (header(spec["process"], spec["rc"], mismatch, seed)
             + f".temp {spec['temp']}\n.param vdd={spec['vdd']}\n")
+
+
+def write_spice_init(folder):
+    """.spiceinit for an ngspice started in FOLDER, with the settings of signoff's decks."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICE_INIT) + "\n")

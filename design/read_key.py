@@ -28,6 +28,7 @@ def main():
     with open(os.path.join(work, "read.sp"), "w") as handle:
         handle.write(runenv.local_deck("benches/read.sp", header, fast, runenv.EXTRACTED, {"plant": 0}))
     print(f"# reading twice at tt, {args.range} range, mismatch seed {args.seed}, in {work}", flush=True)
+    kit.write_spice_init(work)
     simulation = subprocess.run(["ngspice", "-b", "read.sp"], cwd=work, capture_output=True, text=True)
     with open(os.path.join(work, "ngspice.log"), "w") as handle:
         handle.write(simulation.stdout + simulation.stderr)

@@ -68,6 +68,7 @@ def kit_sigmas(geometries, folder):
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     control = "op\n" + "\n".join(f"print {vector}" for group in names.values() for vector in group) + "\nquit\n"
+    kit.write_spice_init(folder)
     result = subprocess.run(["ngspice", "-p", deck], input=control, capture_output=True, text=True, cwd=folder)
     values = {}
     for match in re.finditer(r"^@m\.(xg\d+c\d+)\.\S+\[delvto\]\s*=\s*(\S+)", result.stdout, re.M):

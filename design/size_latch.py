@@ -76,6 +76,7 @@ print {probe}[id]
         path = os.path.join(work, "headroom.sp")
         with open(path, "w") as handle:
             handle.write(deck)
+        kit.write_spice_init(work)
         result = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True, timeout=300)
     values = re.findall(r"^\S+\s*=\s*(\S+)$", result.stdout, re.M)
     if result.returncode != 0 or len(values) != 4:

@@ -40,6 +40,7 @@ def window(process, temp, fast, folder):
     path = os.path.join(folder, f"window_{process}_{temp}_{fast}.sp")
     with open(path, "w") as handle:
         handle.write(deck(process, temp, fast))
+    kit.write_spice_init(folder)
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder, timeout=300)
     values = {}
     for name in ("low", "high", "v(vref)", "v(tail)"):

@@ -68,3 +68,14 @@ def test_long_line_is_refused(paused):
 def test_missing_deck(tmp_path):
     with pytest.raises(FileNotFoundError):
         ngshared.Session(str(tmp_path / "none.sp"), str(tmp_path))
+
+
+def test_session_parses_in_the_decks_mode(paused):
+    assert paused.mode.startswith("Compatibility modes selected: hs a")
+
+
+def test_default_mode_fails():
+    with pytest.raises(ngpipe.SimulationError):
+        ngshared.Session._mode("stdout Note: No compatibility mode selected!")
+    with pytest.raises(ngpipe.SimulationError):
+        ngshared.Session._mode("stdout nothing about the mode")
