@@ -23,7 +23,7 @@ CROSSINGS = {
 # signoff's decks run in this compatibility mode, which changes a seed's mismatch draw, so every
 # ngspice that the project starts itself reads the same settings from .spiceinit in its folder
 COMPATIBILITY = "hsa"
-SPICE_INIT = ("set num_threads=1", f"set ngbehavior={COMPATIBILITY}")
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", f"set ngbehavior={COMPATIBILITY}")
 
 MODEL_FILES = ["models_global", "models_fet", "models_bjt", "models_diodes",
                "models_resistors", "models_capacitors"]

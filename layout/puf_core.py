@@ -16,8 +16,8 @@ NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
 # kind matches its model. The named group "side" splits a matched group into its halves.
 ROWS = [
     # name, pattern, kind, order, dummies at the ends
-    ("switches n", r"X(I|NSR|T|C|ST|PK)", "nfet", "plain", False),
-    ("switches p", r"X(I|NSR|T|C|ST|PK)", "pfet", "plain", False),
+    ("switches n", r"X(I|NSR|T|C|ST|PK(?!Y))", "nfet", "plain", False),
+    ("switches p", r"X(I|NSR|T|C|ST|PK(?!Y))", "pfet", "plain", False),
     ("splitter source switches", r"XSN(?P<side>\d)", "nfet", "centroid", False),
     ("splitter switches", r"XS[SC](?P<side>\d)", "pfet", "centroid", False),
     ("splitter fast", r"XSP(?P<side>\d)X", "nfet", "centroid", True),
@@ -29,7 +29,7 @@ ROWS = [
     ("sources", r"XPS(?P<side>\d)", "pfet", "interdigitated", True),
     ("aux pair", r"XAX(?P<side>\d)", "nfet", "centroid", True),
     ("hold gate n", r"X(H|R|AN|AD)", "nfet", "plain", False),
-    ("hold gate p", r"X(H|R|AP|AD)", "pfet", "plain", False),
+    ("hold gate p", r"X(H|R|AP|AD|PKY)", "pfet", "plain", False),
     ("hold capacitors", r"XC(H|A)", "cap", "plain", False),
 ]
 
@@ -37,6 +37,9 @@ ROWS = [
 # lines (the gates of every short device) are kept apart from the analog nets by a VSS line.
 RAILS = ["VSS", "VY", "VDD"]
 SHIELDED = "VOFF"
+# The trunks of matched pairs form one block, mirrored about its middle, between the VDD trunk and a
+# second VSS trunk, so each half of a pair has the same neighbours.
+SHIELD = "VSS shield"
 # inner nets that keep their names through extraction, for the benches' initial guesses and probes
 NAMED = ["MIR", "NB1", "NB2", "SD1", "SD2"]
 
@@ -251,6 +254,26 @@ def row(cell, devices, kind, x_left, y0, pitch):
     return top, right, stubs
 
 
+def partner(net):
+    """The other side's net of a matched pair (X1 and X2, SD1X and SD2X), or None."""
+    match = re.match(r"([A-Z]+)([12])(.*)$", net)
+    return match and match.group(1) + {"1": "2", "2": "1"}[match.group(2)] + match.group(3)
+
+
+def paired(nets, closed):
+    """Channel tracks with each matched pair side by side between VSS tracks, above the other nets.
+
+    Every stub of a pair then crosses the same tracks as its partner's, and both halves of a pair see
+    the same neighbours. CLOSED says that a VSS track follows the channel anyway.
+    """
+    firsts = [n for n in nets if partner(n) in nets and n < partner(n)]
+    others = [n for n in nets if n not in firsts and partner(n) not in firsts]
+    order = list(others)
+    for net in firsts:
+        order += ["VSS", net, partner(net)]
+    return order + (["VSS"] if firsts and not closed else [])
+
+
 def with_dummies(devices, kind):
     rail = "VSS" if kind == "nfet" else "VDD"
     ends = [dict(devices[0]), dict(devices[-1])]
@@ -278,8 +301,11 @@ def draw(ports, devices):
     controls = {d["nets"][1] for d in devices if d["kind"] != "cap" and d["l"] < 1} - set(RAILS)
     count = {net: sum(net in c for c in channels) for c in channels for net in c}
     shared = [n for n in ports + sorted(count) if n in ports or count[n] > 1]
-    trunks = sorted(n for n in set(shared) & controls) + RAILS + [n for n in shared if n not in controls]
-    trunks = [n for n in dict.fromkeys(trunks) if n != SHIELDED]
+    analog = [n for n in dict.fromkeys(shared) if n not in controls and n not in RAILS and n != SHIELDED]
+    firsts = [n for n in analog if partner(n) in analog and n < partner(n)]
+    block = firsts + [partner(n) for n in reversed(firsts)]
+    rest = [n for n in analog if n not in block]
+    trunks = sorted(n for n in set(shared) & controls) + RAILS + block + [SHIELD] + rest
     trunk_x = {net: 0.4 + i * TRUNK_PITCH for i, net in enumerate(trunks)}
     trunk_x[SHIELDED] = 0.4 + len(trunks) * TRUNK_PITCH + 0.6
     x_left = trunk_x[SHIELDED] + 1.1 + 0.6
@@ -293,7 +319,7 @@ def draw(ports, devices):
 
         # channel above the row, one track a net
         analog = sorted(nets - controls - set(RAILS) - {SHIELDED}, key=lambda n: (n not in trunk_x, n))
-        order = [n for n in [SHIELDED] + RAILS if n in nets] + analog
+        order = [n for n in [SHIELDED] + RAILS if n in nets] + paired(analog, bool(nets & controls))
         order += ["VSS"] + sorted(nets & controls) if nets & controls else []
         first = top + (2.0 if kind == "cap" else 0.6)
         track_y = {}
@@ -325,6 +351,9 @@ def draw(ports, devices):
             if net != SHIELDED:
                 via1(cell, trunk_x[net], ty)
             spans.setdefault(net, []).append(ty)
+        if net == "VSS" and min(xs) < trunk_x[SHIELD] < max(xs):
+            via1(cell, trunk_x[SHIELD], ty)
+            spans.setdefault(SHIELD, []).append(ty)
         box(cell, MET2, min(xs) - 0.2, ty - 0.13, max(xs) + 0.2, ty + 0.13)
     for net, x in trunk_x.items():
         if net != SHIELDED:

@@ -75,3 +75,17 @@ def test_core_is_drawn_with_every_device_and_labelled_ports(tmp_path):
     gates = gdstk.boolean(poly, diff, "and")
     dummies = 2 * sum(1 for _, _, _, _, dummy in layout.ROWS if dummy)
     assert len(gates) == sum(d["kind"] != "cap" for d in devices) + dummies
+
+
+def test_partner_names_the_other_side():
+    assert layout.partner("X1") == "X2" and layout.partner("X2") == "X1"
+    assert layout.partner("SD1X") == "SD2X" and layout.partner("SP2_3") == "SP1_3"
+    assert not layout.partner("VREF")
+
+
+def test_pairs_sit_side_by_side_between_vss_tracks():
+    order = layout.paired(["SD1", "SD2", "VBS", "X1", "X2"], closed=False)
+    assert order == ["VBS", "VSS", "SD1", "SD2", "VSS", "X1", "X2", "VSS"]
+    # a VSS track that follows anyway is not doubled
+    assert layout.paired(["X2", "X1"], closed=True) == ["VSS", "X1", "X2"]
+    assert layout.paired(["VREF", "AS"], closed=False) == ["VREF", "AS"]
