@@ -1,4 +1,4 @@
-* puf16 compensation loop, VREF driven from the bench
+* puf16 compensation loop at its balance point, VREF and VOFF driven from the bench
 
 .param rng_level = {fast_range * vdd}
 
@@ -23,7 +23,15 @@ Vsel sel 0 0
 
 * VREF INJECTION
 * the bias keeps its own VREF, and the core's copy gets the test signal on top
-Vinject vref_core vref dc 0 ac 1
+Vinject vref_core vref dc 0 ac 0
+
+* VOFF DRIVE
+* A positive loop has an unstable balance, and an operating point of its own lands at a rail.
+* 50 kOhm is far below VOFF's negative resistance in a positive loop (about 1/gm of the aux pair),
+* so the operating point is unique for either sign, and at the balance the drive carries no current.
+* The post script takes the drive's loading out of the loop's response.
+Vdrive drive 0 dc 1 ac 0
+Rdrive drive voff 50k
 
 * MACRO WITH THE CORE'S VREF BROKEN OUT
 XBIAS vdd 0 ibias en rng tail vcm vbs vref vrst vbp vbpc vbnc vbn puf_bias
@@ -46,22 +54,88 @@ XPAIR15 vdd 0 vcm vcm tail x1 x2 sel puf_pair
 XCORE vdd 0 tail x1 x2 vy voff vref_core vrst vbs vbp vbpc vbnc vbn split chop yrst comp rng en puf_core
 XLATCH vdd 0 vy voff strobe vbn en bit puf_latch
 
-* LOOP BALANCE
-* Newton starts near the balance point, so a loop turned positive is measured there and not at a rail:
-* VY and VOFF at mid-supply, the folding nodes one PMOS source drop below VDD, the mirror at its tt levels.
-* The inner nets named here are labelled in the layout, so they keep their names when extracted.
-.nodeset v(vy)={vdd/2} v(voff)={vdd/2} v(x1)={vdd-0.27} v(x2)={vdd-0.27}
-+ v(xcore.sd1)={vdd-0.27} v(xcore.sd2)={vdd-0.27} v(xcore.nb1)=0.24 v(xcore.nb2)=0.24 v(xcore.mir)=0.65
-
 .control
 set wr_vecnames
 set wr_singlescale
+set numdgt=12
+
+* SEARCH STATE
+* declared before the first analysis, so they stay in the constant plot across the searches
+let search_low = 0
+let search_high = 0
+let search_vd = 0
+let search_f = 0
+let search_f_low = 0
+let search_f_high = 0
+let search_steps = 0
+let search_limit = 40
+let search_width = 1e-6
+let search_residual = 1e-7
+
+* BRACKET
+* VOFF - VDRIVE falls through zero at the balance for a negative loop and rises for a positive one,
+* and 0.3 V either side of VREF steers the aux pair fully
 op
+let search_low = v(vref) - 0.3
+let search_high = v(vref) + 0.3
+let search_vd = search_low
+alter vdrive dc = search_vd
+op
+let search_f = v(voff) - v(drive)
+print search_vd search_f > loop_search.txt
+let search_f_low = search_f
+let search_vd = search_high
+alter vdrive dc = search_vd
+op
+let search_f = v(voff) - v(drive)
+print search_vd search_f >> loop_search.txt
+let search_f_high = search_f
+
+* BISECTION
+* a bracket without a sign change leaves the search at its two ends, which the post script rejects
+if search_f_low * search_f_high < 0
+  while (search_high - search_low > search_width) & (search_steps < search_limit)
+    let search_vd = (search_low + search_high) / 2
+    alter vdrive dc = search_vd
+    op
+    let search_f = v(voff) - v(drive)
+    print search_vd search_f >> loop_search.txt
+    let search_steps = search_steps + 1
+    if abs(search_f) < search_residual
+      break
+    end
+    if search_f * search_f_low > 0
+      let search_low = search_vd
+      let search_f_low = search_f
+    else
+      let search_high = search_vd
+      let search_f_high = search_f
+    end
+  end
+end
+
+* BALANCE
+* the operating point of the last step is the one that both AC runs below linearize
+print search_steps search_low search_high >> loop_search.txt
+let loop_balance_uv = 1e6 * (v(voff) - v(drive))
+let loop_vy_voff_uv = 1e6 * (v(vy) - v(voff))
 let loop_error_mv = 1000 * (v(voff) - v(vref_core))
-print loop_error_mv
+print loop_balance_uv loop_vy_voff_uv loop_error_mv
+print loop_balance_uv loop_vy_voff_uv >> loop_search.txt
+
+* RESPONSES TO VREF AND TO THE DRIVE
+* the core's VREF is written too, because the bias line moves with the injection
+alter @vinject[acmag] = 1
 ac dec 20 1 100meg
-let h = v(voff) / v(vref_core)
-wrdata loop.txt h
+let voff_inject = v(voff)
+let vref_inject = v(vref_core)
+wrdata loop_inject.txt voff_inject vref_inject
+alter @vinject[acmag] = 0
+alter @vdrive[acmag] = 1
+ac dec 20 1 100meg
+let voff_drive = v(voff)
+let vref_drive = v(vref_core)
+wrdata loop_drive.txt voff_drive vref_drive
 .endc
 
 .end

@@ -129,3 +129,44 @@ def worst(values):
     if any(math.isnan(v) for v in values):
         raise MeasureError("a value is NaN")
     return max(values, key=abs)
+
+
+def undriven_response(inject, drive):
+    """VOFF over the core's VREF with no current in the VOFF drive, at each frequency.
+
+    INJECT and DRIVE are (VOFF, VREF) pairs from the two runs, excited from VREF's injection and
+    from the drive's source, with the drive's resistor in place. The drive's source set equal to
+    VOFF carries no current, so the network is then the one without the drive: with VOFF = a u + b d
+    and VREF = c u + e d, d = a u / (1 - b) gives VOFF / VREF = a / (c (1 - b) + e a).
+    """
+    if len(inject) != len(drive) or not inject:
+        raise MeasureError("need two responses of equal length")
+    undriven = []
+    for (a, c), (b, e) in zip(inject, drive):
+        a, b, c, e = (complex(value) for value in (a, b, c, e))
+        if any(cmath.isnan(value) for value in (a, b, c, e)):
+            raise MeasureError("a response is NaN")
+        denominator = c * (1 - b) + e * a
+        if denominator == 0:
+            raise MeasureError("the responses leave VREF without a response of its own")
+        undriven.append(a / denominator)
+    return undriven
+
+
+def balance_point(points, residual):
+    """Drive level of a bisection's last point, once it is shown to be the loop's balance.
+
+    POINTS are (drive level, VOFF - drive) in the order evaluated, the bracket's two ends first. The
+    ends must differ in sign, and the last point's difference must be within RESIDUAL.
+    """
+    if len(points) < 3:
+        raise MeasureError(f"a search needs its two ends and one step, found {len(points)} points")
+    if any(math.isnan(float(x)) or math.isnan(float(y)) for x, y in points):
+        raise MeasureError("a search point is NaN")
+    (_, low), (_, high) = points[0], points[1]
+    if (low > 0) == (high > 0) or low == 0 or high == 0:
+        raise MeasureError(f"the bracket's ends {low:.4g} V and {high:.4g} V have the same sign")
+    level, difference = points[-1]
+    if abs(difference) > residual:
+        raise MeasureError(f"the search ended {difference * 1e6:.4g} uV from the balance, more than {residual * 1e6:.4g} uV")
+    return float(level)

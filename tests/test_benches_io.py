@@ -8,55 +8,93 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop_margin  # noqa: E402
+import loop_network  # noqa: E402
 import netlist  # noqa: E402
 import measure  # noqa: E402
 import ngpipe  # noqa: E402
 import runenv  # noqa: E402
 
 
-# LOOP TABLE
-def write_loop(path, gain=1e4, pole=10.0):
-    with open(path, "w") as handle:
-        handle.write(" frequency       h               h              \n")
-        for k in range(0, 141):
-            f = 10 ** (k / 20)
-            t = gain / (1 + 1j * f / pole)
-            h = t / (1 + t)
-            handle.write(f" {f:.8e} {h.real:.8e} {h.imag:.8e}\n")
+# LOOP BALANCE AND MARGIN
+# the search record of the aux_swapped fault at tt in the fast range, where the loop is positive
+SEARCH_CASE = os.path.join(ROOT, "tests", "cases", "loop_search_positive.txt")
 
 
-def run_margin(path):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_margin.py"), str(path)],
+def write_loop(folder, gm=loop_network.GM, search=SEARCH_CASE):
+    inject, drive = loop_network.responses(gm)
+    loop_network.write_table(folder / "loop_inject.txt", ["voff_inject", "vref_inject"], inject)
+    loop_network.write_table(folder / "loop_drive.txt", ["voff_drive", "vref_drive"], drive)
+    with open(search) as handle:
+        (folder / "loop_search.txt").write_text(handle.read())
+
+
+def run_margin(folder):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_margin.py"), str(folder)],
                           capture_output=True, text=True)
 
 
-def test_margin_script_prints_known_loop(tmp_path):
-    path = tmp_path / "loop.txt"
-    write_loop(path)
-    result = run_margin(path)
+@pytest.mark.parametrize("gm, margin", [(loop_network.GM, 90.0), (-loop_network.GM, -90.0)])
+def test_margin_script_prints_known_loop(tmp_path, gm, margin):
+    write_loop(tmp_path, gm)
+    result = run_margin(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["ugf_hz"]) == pytest.approx(1e5, rel=0.01)
-    assert float(figures["pm_deg"]) == pytest.approx(90.0, abs=0.5)
+    assert float(figures["ugf_hz"]) == pytest.approx(abs(gm) / (2 * math.pi * loop_network.C_HOLD), rel=0.03)
+    assert float(figures["pm_deg"]) == pytest.approx(margin, abs=2.0)
+    assert float(figures["loop_gain_dc"]) == pytest.approx(gm / loop_network.G_OUT, rel=0.01)
+    assert float(figures["balance_v"]) == pytest.approx(0.8992794408593, abs=1e-9)
+    assert int(figures["search_points"]) == 17
 
 
-def test_margin_script_fails_on_missing_file(tmp_path):
-    assert run_margin(tmp_path / "absent.txt").returncode != 0
+@pytest.mark.parametrize("name", ["loop_search.txt", "loop_inject.txt", "loop_drive.txt"])
+def test_margin_script_fails_on_missing_file(tmp_path, name):
+    write_loop(tmp_path)
+    (tmp_path / name).unlink()
+    assert run_margin(tmp_path).returncode != 0
 
 
-@pytest.mark.parametrize("damage", ["header", "field", "number"])
+@pytest.mark.parametrize("damage", ["header", "field", "number", "frequency"])
 def test_margin_script_fails_on_garbled_table(tmp_path, damage):
-    path = tmp_path / "loop.txt"
-    write_loop(path)
+    write_loop(tmp_path)
+    path = tmp_path / "loop_drive.txt"
     lines = path.read_text().splitlines()
     if damage == "header":
-        lines[0] = " frequency h"
+        lines[0] = " frequency voff_drive voff_drive"
     elif damage == "field":
         lines[5] = lines[5].rsplit(None, 1)[0]
-    else:
+    elif damage == "number":
         lines[5] = lines[5].replace("e", "x", 1)
+    else:
+        lines[5] = lines[5].replace("e", "1e", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert run_margin(path).returncode != 0
+    assert run_margin(tmp_path).returncode != 0
+
+
+def edit_search(tmp_path, change):
+    lines = (tmp_path / "loop_search.txt").read_text().splitlines()
+    (tmp_path / "loop_search.txt").write_text("\n".join(change(lines)) + "\n")
+
+
+@pytest.mark.parametrize("change", [
+    # search stopped short of the balance
+    lambda lines: lines[:-9] + lines[-4:],
+    # both ends on one side
+    lambda lines: lines[:3] + [lines[1]] + lines[4:],
+    # the printed balance is not the last point's
+    lambda lines: lines[:-2] + ["loop_balance_uv = 3.0e-01"] + lines[-1:],
+    # VY away from VOFF
+    lambda lines: lines[:-1] + ["loop_vy_voff_uv = 25.0"],
+    # record cut short
+    lambda lines: lines[:-1],
+    lambda lines: lines[:-6],
+    lambda lines: lines[:5] + ["search_vd = 1.0"] + lines[5:],
+    lambda lines: lines[:3] + ["search_f is 1.0"] + lines[3:],
+    lambda lines: lines[:3] + ["search_f = one"] + lines[3:],
+])
+def test_margin_script_fails_on_a_bad_search(tmp_path, change):
+    write_loop(tmp_path)
+    edit_search(tmp_path, change)
+    assert run_margin(tmp_path).returncode != 0
 
 
 # NGSPICE PIPE

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import measure  # noqa: E402
+import loop_network  # noqa: E402
 
 
 # CROSSING SEARCH
@@ -116,6 +117,73 @@ def test_margin_without_a_crossing_fails():
     low = [0.1 + 0j for _ in FREQUENCIES]
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(FREQUENCIES, low)
+
+
+# LOOP WITHOUT THE VOFF DRIVE
+@pytest.mark.parametrize("gm", [loop_network.GM, -loop_network.GM])
+def test_undriven_response_matches_the_network_without_the_drive(gm):
+    inject, drive = loop_network.responses(gm)
+    closed = measure.undriven_response(inject, drive)
+    for got, expected in zip(closed, loop_network.undriven(gm)):
+        assert got == pytest.approx(expected, rel=1e-9)
+
+
+def test_undriven_response_needs_the_core_vref():
+    # dividing by the injection alone misses the bias line's own response near the crossing
+    inject, drive = loop_network.responses()
+    plain = [a / (1 - b) for (a, _), (b, _) in zip(inject, drive)]
+    expected = loop_network.undriven()
+    k = loop_network.FREQUENCIES.index(min(loop_network.FREQUENCIES, key=lambda f: abs(f - 1e6)))
+    assert abs(plain[k] - expected[k]) > 0.05 * abs(expected[k])
+
+
+def test_swapped_runs_give_another_response():
+    inject, drive = loop_network.responses()
+    swapped = measure.loop_from_closed(measure.undriven_response(drive, inject)[0])
+    expected = measure.loop_from_closed(loop_network.undriven()[0])
+    assert abs(swapped - expected) > 0.5 * abs(expected)
+
+
+@pytest.mark.parametrize("gm, expected", [(loop_network.GM, 90.0), (-loop_network.GM, -90.0)])
+def test_margin_at_the_balance_has_the_loop_sign(gm, expected):
+    inject, drive = loop_network.responses(gm)
+    ugf, margin = measure.phase_margin(loop_network.FREQUENCIES, measure.undriven_response(inject, drive))
+    assert ugf == pytest.approx(gm / abs(gm) * gm / (2 * math.pi * loop_network.C_HOLD), rel=0.03)
+    assert margin == pytest.approx(expected, abs=2.0)
+
+
+@pytest.mark.parametrize("inject, drive", [
+    ([], []),
+    ([(0.5, 1.0)], [(0.1, 0.0), (0.1, 0.0)]),
+    ([(float("nan"), 1.0)], [(0.1, 0.0)]),
+    ([(0.5, 0.0)], [(1.0, 0.0)]),
+])
+def test_undriven_response_rejects_bad_input(inject, drive):
+    with pytest.raises(measure.MeasureError):
+        measure.undriven_response(inject, drive)
+
+
+# BALANCE SEARCH
+FALLING = [(0.6, 5.9e-3), (1.2, -5.9e-3), (0.9, -7.7e-6), (0.899, 4.0e-8)]
+RISING = [(0.6, -5.9e-3), (1.2, 5.9e-3), (0.9, 7.7e-6), (0.899, -4.0e-8)]
+
+
+@pytest.mark.parametrize("points", [FALLING, RISING])
+def test_balance_of_either_sign_is_the_last_point(points):
+    assert measure.balance_point(points, 1e-6) == 0.899
+
+
+@pytest.mark.parametrize("points", [
+    FALLING[:2],
+    [(0.6, 5.9e-3), (1.2, 5.8e-3), (0.9, 4.0e-8)],
+    [(0.6, -5.9e-3), (1.2, -5.8e-3), (0.9, 4.0e-8)],
+    FALLING[:3],
+    FALLING[:3] + [(0.899, float("nan"))],
+    [(0.6, 0.0), (1.2, -5.9e-3), (0.9, 4.0e-8)],
+])
+def test_balance_rejects_an_unfinished_search(points):
+    with pytest.raises(measure.MeasureError):
+        measure.balance_point(points, 1e-6)
 
 
 # WORST OF
