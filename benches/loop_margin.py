@@ -14,6 +14,7 @@ PRINTED = re.compile(r"^(?:\w+\.)?(\w+) = (\S+)$")
 SEARCH = "loop_search.txt"
 INJECT = "loop_inject.txt"
 DRIVE = "loop_drive.txt"
+CLOSED = "loop.txt"
 
 
 def read_responses(path, count):
@@ -73,6 +74,13 @@ def read_search(path):
     return points, values
 
 
+def write_closed(path, frequencies, closed):
+    with open(path, "w") as handle:
+        handle.write(" frequency h h\n")
+        for frequency, h in zip(frequencies, closed):
+            handle.write(f" {frequency:.12e} {h.real:.12e} {h.imag:.12e}\n")
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
 
@@ -90,6 +98,8 @@ def main(argv):
     if drive_frequencies != frequencies:
         raise measure.MeasureError("the two responses are not on the same frequencies")
     closed = measure.undriven_response(list(zip(*inject)), list(zip(*drive)))
+    # the datasheet's loop plot reads the closed loop without the drive
+    write_closed(os.path.join(folder, CLOSED), frequencies, closed)
     ugf, margin = measure.phase_margin(frequencies, closed)
     dc_gain = measure.loop_from_closed(closed[0]).real
 

@@ -44,6 +44,9 @@ def test_margin_script_prints_known_loop(tmp_path, gm, margin):
     assert float(figures["loop_gain_dc"]) == pytest.approx(gm / loop_network.G_OUT, rel=0.01)
     assert float(figures["balance_v"]) == pytest.approx(0.8992794408593, abs=1e-9)
     assert int(figures["search_points"]) == 17
+    frequencies, (closed,) = loop_margin.read_responses(str(tmp_path / "loop.txt"), 1)
+    assert frequencies == pytest.approx(loop_network.FREQUENCIES, rel=1e-9)
+    assert closed == pytest.approx(loop_network.undriven(gm), rel=1e-9)
 
 
 @pytest.mark.parametrize("name", ["loop_search.txt", "loop_inject.txt", "loop_drive.txt"])
