@@ -12,6 +12,24 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import kit  # noqa: E402
 import runenv  # noqa: E402
 
+# ngspice runs on past a code model that fails to load, so its messages are looked for in the log
+PROBLEM = re.compile(r"^\s*(error\b|fatal\b|instance: .*message: |cannot open\b)|\bfailed\b", re.I)
+SHOWN = 8
+COSIM = os.path.join(ROOT, "build", "cosim", "puf_seq_cosim.so")
+
+
+def problems(log):
+    """Lines of an ngspice log that report an error, a failed measure or a code model's message."""
+    return [line.strip() for line in log.splitlines() if PROBLEM.search(line)]
+
+
+def report(lines, log_path):
+    for line in lines[:SHOWN]:
+        print(f"  {line}", file=sys.stderr)
+    if len(lines) > SHOWN:
+        print(f"  ... {len(lines) - SHOWN} more", file=sys.stderr)
+    print(f"full log: {log_path}", file=sys.stderr)
+
 
 def main():
     parser = argparse.ArgumentParser(description="Read the key of one mismatch sample with the whole macro at tt")
@@ -20,6 +38,10 @@ def main():
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "read_key"))
     args = parser.parse_args()
     fast = 1 if args.range == "fast" else 0
+    # the read bench loads this library in d_cosim
+    if not os.path.exists(COSIM):
+        print(f"the sequencer's co-simulation library {COSIM} is missing; build it with make cosim", file=sys.stderr)
+        return 1
     work = os.path.abspath(os.path.join(args.folder, f"{args.range}_seed{args.seed}"))
     os.makedirs(work, exist_ok=True)
 
@@ -30,10 +52,14 @@ def main():
     print(f"# reading twice at tt, {args.range} range, mismatch seed {args.seed}, in {work}", flush=True)
     kit.write_spice_init(work)
     simulation = subprocess.run(["ngspice", "-b", "read.sp"], cwd=work, capture_output=True, text=True)
-    with open(os.path.join(work, "ngspice.log"), "w") as handle:
-        handle.write(simulation.stdout + simulation.stderr)
-    if simulation.returncode or re.search(r"^\s*error", simulation.stdout, re.M | re.I):
-        print(f"the read failed, see {work}/ngspice.log", file=sys.stderr)
+    log_path = os.path.join(work, "ngspice.log")
+    log = simulation.stdout + simulation.stderr
+    with open(log_path, "w") as handle:
+        handle.write(log)
+    found = problems(log)
+    if simulation.returncode or found:
+        print(f"the read failed: ngspice exited with {simulation.returncode} and reported", file=sys.stderr)
+        report(found or ["no message"], log_path)
         return 1
     figures = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "read_figures.py"),
                               os.path.join(work, "read.txt"), "--vdd", str(kit.CORNERS["tt"]["vdd"]),
