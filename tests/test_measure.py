@@ -148,7 +148,7 @@ def test_swapped_runs_give_another_response():
 def test_margin_at_the_balance_has_the_loop_sign(gm, expected):
     inject, drive = loop_network.responses(gm)
     ugf, margin = measure.phase_margin(loop_network.FREQUENCIES, measure.undriven_response(inject, drive))
-    assert ugf == pytest.approx(gm / abs(gm) * gm / (2 * math.pi * loop_network.C_HOLD), rel=0.03)
+    assert ugf == pytest.approx(abs(gm) / (2 * math.pi * loop_network.C_HOLD), rel=0.03)
     assert margin == pytest.approx(expected, abs=2.0)
 
 
