@@ -5,7 +5,7 @@ SEQ_SRC   := rtl/puf_seq_cosim.v rtl/puf_seq.sv
 VL_FLAGS  := --top-module puf_seq_cosim -Wall
 PYTHON    ?= python3
 
-.PHONY: all tables cosim extract lint test check read key window budget crossings clean
+.PHONY: all tables cosim extract lint test check read key window budget coupling crossings clean
 
 all: tables cosim layout
 
@@ -59,6 +59,10 @@ key: extract
 
 budget: extract
 	$(PYTHON) design/residual_budget.py
+
+# share of the residual without mismatch that each group of extracted capacitors makes
+coupling: extract
+	$(PYTHON) design/coupling_budget.py
 
 crossings: extract
 	$(PYTHON) design/crossings.py
