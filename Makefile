@@ -110,6 +110,8 @@ check: test
 	@failed=0; for config in signoff/puf16.toml signoff/puf_core.toml signoff/crossings.toml; do \
 	  signoff run $$config || failed=1; \
 	done; \
+	echo "== residual offset by corner and range"; \
+	$(PYTHON) design/results_table.py build/signoff --spread || failed=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$failed
 
 clean:

@@ -406,6 +406,44 @@ def result_rows(configs, signoff, pending):
     return table, verdicts, runs
 
 
+# RESIDUAL BY CORNER
+SPREAD_FIGURE = "residual.offset_mv"
+
+
+def spread_rows(config, values):
+    """Row, corner and range, sample count, mean, standard deviation and worst of each sampled residual row."""
+    rows = []
+    for row in config.rows:
+        if row.figure != SPREAD_FIGURE:
+            continue
+        groups = {}
+        for value in values.get(row.name, []):
+            corner, parameters, sample, mean_of = parse_where(value.where, config.corners)
+            if sample is None or mean_of is not None:
+                raise ResultsError(f"{row.name}: {value.where!r} is not one sample")
+            key = (corner,) + tuple(sorted(parameters.items()))
+            groups.setdefault(key, []).append(value)
+        for key, group in groups.items():
+            numbers = [value.number for value in group]
+            mean = sum(numbers) / len(numbers)
+            std = math.sqrt(sum((number - mean) ** 2 for number in numbers) / (len(numbers) - 1)) \
+                if len(numbers) > 1 else 0.0
+            worst = numbers[worst_index(numbers, row.low, row.high)]
+            where = describe_where(" ".join([key[0]] + [f"{name}={value}" for name, value in key[1:]]),
+                                   config.corners)
+            rows.append([row.name, where, str(len(numbers)), number_text(mean, True), number_text(std),
+                         number_text(worst, True), row.unit])
+    return rows
+
+
+def print_spread(configs, signoff):
+    for config in configs:
+        values = read_values(os.path.join(signoff, config.name, "spec", "values.csv"), config)
+        for name, where, count, mean, std, worst, unit in spread_rows(config, values):
+            print(f"{name} ({config.name}), {where}: mean {mean} {unit}, standard deviation {std} {unit}, "
+                  f"worst {worst} {unit} over {count} samples")
+
+
 # SUPPLY CURRENT AND ENERGY
 SUPPLY_ROWS = (("fast", "supply_current_fast", "seq_current_fast_ua", "1 MHz"),
                ("LP", "supply_current_lp", "seq_current_lp_ua", "32.768 kHz"))
@@ -555,6 +593,14 @@ def write_results(configs, signoff, pending, run, source_name):
         parts.append(list_table(f"Model statistics over many keys, {run}", ["Figure", "Value", "Run"], statistics))
     else:
         parts.append(f"The model's key statistics (model_stats) are not in the {run}.\n")
+    spread = []
+    for config in configs:
+        spread += [[f"``{name}``", where, count, mean, std, worst] for name, where, count, mean, std, worst, _
+                   in spread_rows(config, runs[config.name][1])]
+    parts += [".. part residual\n",
+              list_table(f"Residual offset by corner and range, {run}",
+                         ["Row", "Where", "Samples", "Mean (mV)", "Standard deviation (mV)", "Worst (mV)"], spread)
+              if spread else f"No residual row is in the {run}.\n"]
     areas, factor = area_rows(runs)
     parts += [".. part area\n",
               list_table(f"Area, {run}", ["Block", "Basis", "Outline", "Area (um2)"], areas),
@@ -568,16 +614,23 @@ def write_results(configs, signoff, pending, run, source_name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Results table of the datasheet from one sign-off output")
     parser.add_argument("signoff", nargs="?", default="build/signoff", help="sign-off output folder")
-    parser.add_argument("--run", required=True, help='the run that made the output, e.g. "CI run of commit 1234567"')
+    parser.add_argument("--run", help='the run that made the output, e.g. "CI run of commit 1234567"')
     parser.add_argument("--config", action="append", help="configurations, main one first (default: "
                                                           + ", ".join(CONFIGS) + ")")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="doc/results.rst")
+    parser.add_argument("--spread", action="store_true", help="print the residual's mean, standard deviation and "
+                                                               "worst at each corner and range, and write nothing")
     args = parser.parse_args(argv)
     try:
         if not os.path.isdir(args.signoff):
             raise ResultsError(f"no sign-off output {args.signoff}")
         configs = [load_config(path) for path in args.config or CONFIGS]
+        if args.spread:
+            print_spread(configs, args.signoff)
+            return 0
+        if not args.run:
+            raise ResultsError("give --run, the run that made the output")
         pending = read_pending(os.path.join(ROOT, args.pending) if not os.path.isabs(args.pending) else args.pending)
         text = write_results(configs, args.signoff, pending, args.run, args.signoff)
     except ResultsError as error:

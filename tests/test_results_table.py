@@ -151,6 +151,45 @@ def test_garbled_report_fails(tmp_path):
     assert code == 1
 
 
+# RESIDUAL BY CORNER
+def spread_lines(capsys, signoff=os.path.join(CASES, "signoff")):
+    code = results_table.main([str(signoff), "--spread", *CONFIGS, *PENDING])
+    return code, capsys.readouterr().out.splitlines()
+
+
+def test_residual_spread(capsys):
+    code, lines = spread_lines(capsys)
+    assert code == 0
+    assert lines == [
+        "residual_offset (main), tt, LP: mean -0.15 mV, standard deviation 0.495 mV, worst -0.5 mV over 2 samples",
+        "residual_offset (main), ss_cold, fast: mean -0.25 mV, standard deviation 0.7778 mV, worst -0.8 mV "
+        "over 2 samples"]
+
+
+def test_residual_spread_in_both_orders(tmp_path, capsys):
+    lines = (GOOD_HEAD + "residual_offset,tt fast_range=1 sample 1,0.6,mV,configured\n"
+             "residual_offset,tt fast_range=1 sample 2,-0.2,mV,configured\n")
+    first = spread_lines(capsys, broken_copy(tmp_path / "a", None, lines))[1]
+    swapped = "".join([lines.splitlines(True)[0]] + lines.splitlines(True)[:0:-1])
+    second = spread_lines(capsys, broken_copy(tmp_path / "b", None, swapped))[1]
+    assert first == second == ["residual_offset (main), tt, fast: mean +0.2 mV, standard deviation 0.5657 mV, "
+                               "worst +0.6 mV over 2 samples"]
+
+
+def test_residual_spread_needs_samples(tmp_path, capsys):
+    lines = GOOD_HEAD + "residual_offset,tt fast_range=1,0.6,mV,configured\n"
+    assert spread_lines(capsys, broken_copy(tmp_path, None, lines))[0] == 1
+
+
+def test_results_table_has_the_spread(tmp_path):
+    code, text = run(tmp_path)
+    assert code == 0
+    block = text.split(".. list-table:: Residual offset by corner and range, case run")[1].split("\n\n")[1]
+    rows = [[cell.strip() for cell in re.split(r"\n     -", chunk)] for chunk in block.split("   * - ")[2:]]
+    assert rows == [["``residual_offset``", "tt, LP", "2", "-0.15", "0.495", "-0.5"],
+                    ["``residual_offset``", "ss_cold, fast", "2", "-0.25", "0.7778", "-0.8"]]
+
+
 # AREA
 def test_device_area():
     transistors, plates, count = area_estimate.device_area(os.path.join(CASES, "area.sp"))
