@@ -371,3 +371,48 @@ The first model put the hold gate's whole rail leakage into every comparison, so
 where VY stays near VREF and nothing leaks. The leakage now scales with VY's expected swing (the gain
 times the pair's distance from its balance) up to the rail, and the model bench compares both at the
 balance (agreement 0.026 mV where it was 0.096 mV).
+
+The loop bench could not see a positive loop
+--------------------------------------------
+
+With the aux pair swapped, the loop's feedback is positive, so the closed loop of the bench ran to a rail
+in 3 of 6 runs, where the loop gain is below one and no margin could be read (CI runs of commits e0b0b09
+and 410f185). The bench now drives VOFF through 50 kOhm, searches the drive level at which no current
+flows, and measures the loop there with the drive taken out of the figure, so either sign of feedback
+has a balance point. With the fault, the margins read -95.3 to -112.2 deg in all 6 runs, and without it
+they agree with the old closed-loop figures within 0.008 deg (signoff sim of the loop bench on the
+extracted core, commit 603ddb0).
+
+A fresh clone could not read a key
+----------------------------------
+
+``make read`` did not build the co-simulation library, so the first read in a fresh clone ended with "no
+DONE rising edge" after 71 s, and the real error ("d_cosim failed to load simulation binary") stayed in
+the log. The read target now depends on the library and the extracted core, bad SEED, RANGE or FAST
+values stop make while it reads the Makefile, and design/read_key.py prints ngspice's own errors. In a
+fresh clone of commit 603ddb0, ``make read SEED=3 RANGE=fast`` read 0x2A97 twice in 379.0 us with no
+error, and ``make key SEED=3 FAST=1`` gave the same key, so the README no longer says that a seed gives
+another key in the key bench.
+
+Library sessions ran in another compatibility mode
+--------------------------------------------------
+
+The residual, key and model benches loaded libngspice with no compatibility mode, while the decks that
+signoff runs start with ngbehavior=hsa, and the mode changes what a seed draws (seed 21 gave a pair-0
+threshold difference of -97.07 mV with hsa and +172.25 mV without). Every ngspice the project starts now
+reads the same spinit lines from design/kit.py, and a library session fails unless ngspice reports the
+hsa mode. With hsa the kit's parameter checks stopped the gm/ID tables and ss_cold runs without mismatch
+with "Pclm is not positive", so the spinit lines also set ng_nomodcheck, as signoff's decks do.
+
+Layout coupling made most of the systematic residual
+----------------------------------------------------
+
+Without mismatch, the residual of the schematic is near zero at tt (-0.016 mV fast), while the extracted
+core read +0.216 mV fast and +0.166 mV LP at tt and up to +0.344 mV at ff_hot. Taking the extracted
+capacitors out by groups (make coupling) put the shift in unequal coupling of the matched nodes: X1 and X2,
+SD1 and SD2, and the control lines that cross one side's trunk and not the other's. The core's channels now
+carry each matched pair side by side between VSS tracks, its pair trunks form a mirrored block between
+the supplies with a second VSS trunk as a shield, and VY's hold-gate device sits away from the switch rows.
+The residual without mismatch fell to 0.066 to 0.099 mV at tt fast and to 0.238 mV at worst at ff_hot LP.
+What is left comes from the controls (COMP, COMPB and CLAMP) coupling into VOFF, VA, VY and HM, and is
+left to the core's redraw.
