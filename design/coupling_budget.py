@@ -39,6 +39,14 @@ CASES = [("no parasitic capacitance", None, None), ("folding", "folding", None),
          ("controls to controls", "controls", "controls"), ("splitter to bias", "splitter", "bias"),
          ("splitter to folding", "splitter", "folding"), ("folding to bias", "folding", "bias")]
 
+# hold-gate controls, one line to one node of the output and hold groups at a time
+HOLD_CONTROLS = ["COMP", "compb", "compd", "compdb", "clamp", "clampb", "CHOP", "chopb"]
+
+
+def net_cases():
+    return [(f"{line} to {node}", (line,), (node,)) for line in HOLD_CONTROLS
+            for node in GROUPS["output"] + GROUPS["hold"]]
+
 
 def without(text, first, second):
     """The netlist TEXT less its capacitors between a net of FIRST and a net of SECOND (None is any net)."""
@@ -99,13 +107,16 @@ def main():
     parser.add_argument("--core", default=runenv.EXTRACTED)
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "coupling"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--by-net", action="store_true", help="leave out one hold-gate control line to one node "
+                                                             "of VY, HM, VOFF and VA at a time")
     args = parser.parse_args()
+    cases = net_cases() if args.by_net else CASES
     if not os.path.exists(args.core):
         raise SystemExit(f"{args.core} is missing; extract the core first (make extract)")
     folder = os.path.abspath(args.folder)
     jobs = [(name, first, second, corner, fast, args.core, folder)
             for corner in args.corners for fast in args.ranges
-            for name, first, second in [("extracted", None, None)] + CASES]
+            for name, first, second in [("extracted", None, None)] + cases]
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(case, *zip(*jobs)))
     found = {(name, corner, fast): values for name, corner, fast, values in results}
@@ -117,7 +128,7 @@ def main():
             print(f"\n{corner}, {'fast' if fast else 'LP'} range: residual without mismatch, mV at the input")
             print(f"{'capacitors left out':28}" + "".join(f"{label:>12}" for label in LABELS) + "   change of bit 0")
             print(f"{'none (extracted core)':28}" + "".join(f"{base[label] * 1e3:12.4f}" for label in LABELS))
-            for name, _, _ in CASES:
+            for name, _, _ in cases:
                 values = found[(name, corner, fast)]
                 print(f"{name:28}" + "".join(f"{values[label] * 1e3:12.4f}" for label in LABELS)
                       + f"{(values['bit0'] - base['bit0']) * 1e3:+12.4f}")

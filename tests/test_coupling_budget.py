@@ -34,3 +34,11 @@ def test_group_to_any_net_and_every_capacitor():
 
 def test_unknown_group_leaves_the_netlist_alone():
     assert coupling_budget.without(NETLIST, ["nothere"], None) == NETLIST
+
+
+def test_net_cases_leave_out_one_line_to_one_node():
+    cases = coupling_budget.net_cases()
+    assert len(cases) == len(coupling_budget.HOLD_CONTROLS) * 4
+    assert ("compb to hm", ("compb",), ("hm",)) in cases
+    text = coupling_budget.without(NETLIST, ("COMP",), ("X2",))
+    assert capacitors(text) == ["C0", "C2", "c3"]
