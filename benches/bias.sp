@@ -1,6 +1,7 @@
 puf_bias start-up from EN into the macro's own loads
 
 .param ten=5u
+.param ibias=100n
 .param tstop={fast_range > 0.5 ? 70u : 320u}
 .param rng_level={fast_range * vdd}
 .csparam ten={ten}
@@ -19,7 +20,7 @@ Vmbdd vdd vdd_bias 0
 Vmcdd vdd vdd_core 0
 
 * REFERENCE CURRENT
-Iref vdd ibias_src 100n
+Iref vdd ibias_src {ibias}
 Rref vdd ibias_src 1G
 Cref ibias_src 0 0.5p
 Rrefw ibias_src ibias 1k
@@ -100,9 +101,10 @@ let points = (1 - (slot - 2 * pair)) * ((1 - late) * (start_en + pair * spacing)
 alter @vpace[pwl] = points
 
 * SECOND RUN, RESOLVED
-save time v(en) v(xbias.boost) v(vref) v(vrst) v(tail) v(vcm) v(vbs) v(vbp) v(vbpc) v(vbnc) v(vbn) v(x1) v(x2) v(xcore.nb1) v(vy) i(vmtail) i(vmcdd) i(vmcss) i(vmlss) i(vmbdd) i(vdd)
+save time v(en) v(ibias) v(xbias.vgns) v(xbias.vbni) v(xbias.td) v(xbias.boost) v(vref) v(vrst) v(tail) v(vcm) v(vbs) v(vbp) v(vbpc) v(vbnc) v(vbn) v(x1) v(x2) v(xcore.nb1) v(vy) i(vmtail) i(vmcdd) i(vmcss) i(vmlss) i(vmbdd) i(vdd)
 tran 5n $&tstop 0 $&tcoarse uic
 wrdata bias_settle.txt v(en) v(xbias.boost) i(vmtail) i(vmcdd) i(vmcss) i(vmlss) v(vref) v(vrst)
+wrdata bias_lines.txt v(ibias) v(xbias.vgns) v(xbias.vbni) v(xbias.td) v(tail) v(vcm) v(vbs) v(vbp) v(vbpc) v(vbnc) v(vbn) v(x1) v(xcore.nb1) v(vy)
 meas tran t_boost_end when v(xbias.boost)=$&vhalf fall=1
 let boost_end_us = 1e6 * (t_boost_end - ten)
 echo "boost_end_us = $&boost_end_us"

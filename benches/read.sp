@@ -8,6 +8,7 @@ puf16 read bench with the sequencer in d_cosim and a planted key
 .param tedge = 5n
 .param rdrv = 1k
 .param plant = 1
+.param ibias = 100n
 .csparam plant = {plant}
 .csparam tper = {tper}
 .csparam ncyc = {ncyc}
@@ -20,7 +21,7 @@ puf16 read bench with the sequencer in d_cosim and a planted key
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 VIB vib 0 {vdd}
-IIB vib ibias 100n
+IIB vib ibias {ibias}
 RIB vib ibias 1G
 
 * BENCH INPUTS
@@ -35,6 +36,12 @@ RSTART start_src start {rdrv}
 VRANGE range_src 0 {fast_range*vdd}
 RRANGE range_src range {rdrv}
 VKSEL ksel 0 0
+
+* STEP CONTROL
+* Each point of this source is a breakpoint. The control section fills it with points 2.5 ns apart from 20 ns
+* before to 320 ns after each of the four EN edges, so that no excursion of TAIL, X1 or X2 there is stepped over.
+Vpace pace 0 pwl(0 0 1 0)
+Rpace pace 0 1k
 
 * BRIDGES
 .model a2d adc_bridge in_low = {0.5*vdd} in_high = {0.5*vdd} rise_delay = 2n fall_delay = 2n
@@ -121,7 +128,27 @@ let tp = tper
 let tstop = (n2 + ncyc + 6) * tp
 let tstep = tp / 20
 let tmax = tp / 4
+
+* BREAKPOINT WINDOWS
+* EN rises on the rising CLK edge after START and falls with the last capture, ncyc cycles later.
+let spacing = 2.5n
+let n_window = 136
+compose starts values 0 0 0 0
+let starts[0] = 3.5 * tp - 20n
+let starts[1] = (3.5 + ncyc) * tp - 20n
+let starts[2] = (n2 + 0.5) * tp - 20n
+let starts[3] = (n2 + 0.5 + ncyc) * tp - 20n
+let last_slot = 8 * n_window - 1
+compose slot start=0 stop=$&last_slot step=1
+let pair = floor(slot / 2)
+let window = floor(pair / n_window)
+let first_time = starts[0] * (window eq 0) + starts[1] * (window eq 1) + starts[2] * (window eq 2)
++ + starts[3] * (window eq 3)
+let points = (1 - (slot - 2 * pair)) * (first_time + (pair - n_window * window) * spacing)
+alter @vpace[pwl] = points
+
 save v(clk) v(start) v(done) v(en) v(strobe) v(comp) v(split) v(bit) v(xdut.vy) v(xdut.voff) i(vdd) i(vib)
++ v(xdut.tail) v(xdut.x1) v(xdut.x2)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 + v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
 + @m.xdut.xpair0.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xpair0.xm2.msky130_fd_pr__nfet_01v8[vth]
@@ -132,7 +159,7 @@ let isupply = -(i(vdd) + i(vib))
 wrdata read.txt v(start) v(done) v(en)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
 + v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15)
-+ v(bit) v(clk) isupply v(comp) v(split) v(strobe) v(xdut.vy) v(xdut.voff)
++ v(bit) v(clk) isupply v(comp) v(split) v(strobe) v(xdut.vy) v(xdut.voff) v(xdut.tail) v(xdut.x1) v(xdut.x2)
 
 * IDLE CURRENT
 * one cycle before START, with the latch cleared by EN low

@@ -22,6 +22,12 @@ XTGNP VGNS ENB IBIAS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XCGN VGNS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower off while EN is low
 XNF VDD VGNS VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of XNF0 at 50 nA, charges the VBN line at large VGS
 XNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit, same density as XNI1
+XSNFR VNFR RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ range switch
+XNFR1 VNFR VGNS VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNF
+XNFR2 VNFR VGNS VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNF
+XNBR1 VBN VBN NBR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNB
+XNBR2 VBN VBN NBR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNB
+XSNBR NBR RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ range switch
 XCVBN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
 
 * RANGE GATE LINE
@@ -42,6 +48,15 @@ XT7 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=
 XT8 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT9 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* TAIL PARK
+* TAIL is held at VSS while EN is low and for about a microsecond after EN rises. SPLIT closes the splitter's
+* sources onto TAIL with EN, and their channels, cut off by the parked VBS, hold up to -0.4 V until VBS is back.
+XPKT TAIL TPK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.5 kOhm closed and 9 pA open at ff_hot
+XTPP TPK EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the park within a nanosecond of EN falling
+XTPN TPK EN TPM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XTPS TPM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA unit on the reference diode, as XTDN1
+XCTP TPK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, discharged by the 50 nA unit to XPKT's threshold in about 1 us
+
 * VBNC
 XPNC0 PNC0 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 50 nA, two thirds of the VBP unit
 XPNC1 VBNC VBPC PNC0 VDD sky130_fd_pr__pfet_01v8 w=0.67 l=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ cascode at the core's density
@@ -49,6 +64,14 @@ XDNCA VBNC VBNC DNC1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218
 XDNCB DNC1 VBNC DNC2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDNCC DNC2 VBNC DNC3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDNCD DNC3 VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSPNCX VBNC BOOST VPNCX VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ boost switch
+XPNCX1 VPNCX VBPX VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ as XPNC0, on VBPX so that the LP range's VBP line does not carry it
+XPNCX2 VPNCX VBPX VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+XPNCX3 VPNCX VBPX VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+XDNCXA VDNCX VDNCX DNCX1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three times the W/L of the XDNCA stack
+XDNCXB DNCX1 VDNCX DNCX2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSDNCR DNCX2 RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ range switch
+XSDNCX VBNC BOOST VDNCX VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ boost switch
 XCVBNC VBNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
 
 * VBP
@@ -70,19 +93,21 @@ XKP4 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=
 XKP5 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XKP6 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XKC1 VBP VBNR KP1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.78 l=2 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ as XKC0, six units
-XCVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XCVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
 
 * VBPC
 XDPCA VBPC VBPC DPC1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA on L 40 at gm/ID 6, VSG one source VSD above the cascode's, W 0.5 keeps its own gate load small
 XDPCB DPC1 VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit, no cascode because VBPC is 0.3 V at ss_cold
 * four more units pull VBPC down while the boost runs, because the LP cascodes' 64 um2 of gate took 22 us on one
-XKPCS KPCB BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, on with the boost
-XKPCB1 VBPC VBN KPCB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VBN unit
-XKPCB2 VBPC VBN KPCB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKPCB3 VBPC VBN KPCB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKPCB4 VBPC VBN KPCB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCVBPC VBPC ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XKPCS VBPC BOOST KPCB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, on with the boost
+XKPCB1 KPCB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VBN unit
+XKPCB2 KPCB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKPCB3 KPCB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKPCB4 KPCB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSDPCX VBPC BOOST VDPCX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ boost switch
+XDPCX VDPCX VDPCX VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four times the W/L of XDPCA and XDPCB, for the four boost units
+XCVBPC VBPC ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
 
 * REPLICA TAIL
 XTRF VDD VBNC TR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ core cascode at 25 nA, holds TR one mirror VDS above VSS
