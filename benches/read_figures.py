@@ -35,11 +35,21 @@ def norm(name):
 
 # TABLE COLUMNS
 # isupply is the current drawn from VDD plus IBIAS, in A, positive when drawn.
-REQUIRED = ["time", "start", "done", "en"] + ["sel%d" % k for k in range(NBITS)] + ["bit", "isupply"]
+LOGIC = ["time", "start", "done", "en"] + ["sel%d" % k for k in range(NBITS)] + ["bit", "isupply"]
+PARKED = ["strobe", "xdut.vy", "xdut.voff", "xdut.tail", "xdut.x1", "xdut.x2"]
 OPTIONAL = ["clk"]
 
+# PARKING WINDOWS
+# The bench steps at 2.5 ns from 20 ns before each EN edge to 320 ns after it. Excursions are taken over a
+# longer window, because TAIL's park opens about a microsecond after EN rises.
+EDGE_BEFORE = 10e-9
+EDGE_RESOLVED = 300e-9
+EDGE_AFTER = 2e-6
+MAX_EDGE_STEP = 5e-9
 
-def read_table(path):
+
+def read_table(path, parked=True):
+    required = LOGIC + (PARKED if parked else [])
     if not os.path.isfile(path):
         raise TableError("no table file %s" % path)
     try:
@@ -62,7 +72,7 @@ def read_table(path):
                 index = {}
                 for i, n in enumerate(header):
                     index.setdefault(n, i)
-                missing = [c for c in REQUIRED if c not in index]
+                missing = [c for c in required if c not in index]
                 if missing:
                     raise TableError("%s: missing column(s) %s (header: %s)"
                                      % (path, ", ".join(missing), " ".join(fields)))
@@ -87,7 +97,7 @@ def read_table(path):
     if len(rows) < 2:
         raise TableError("%s: fewer than two rows of data" % path)
     cols = {}
-    for c in REQUIRED + OPTIONAL:
+    for c in required + OPTIONAL:
         if c in index:
             i = index[c]
             cols[c] = [r[i] for r in rows]
@@ -176,6 +186,19 @@ class Wave:
         vals = [self.at(a), self.at(b)] + self.v[i0:i1]
         return max(vals)
 
+    def min_between(self, a, b):
+        if b <= a:
+            return None
+        i0 = bisect.bisect_right(self.t, a)
+        i1 = bisect.bisect_left(self.t, b)
+        return min([self.at(a), self.at(b)] + self.v[i0:i1])
+
+    def longest_step(self, a, b):
+        i0 = max(bisect.bisect_right(self.t, a) - 1, 0)
+        i1 = min(bisect.bisect_left(self.t, b) + 1, len(self.t))
+        steps = [t1 - t0 for t0, t1 in zip(self.t[i0:i1], self.t[i0 + 1:i1])]
+        return max(steps) if steps else math.inf
+
     def mean_between(self, a, b):
         if b <= a:
             raise TableError("empty averaging window")
@@ -195,7 +218,53 @@ def first_after(times, x, upto=None):
     return None
 
 
-def analyse(cols, vdd, t_read_max, tol, planted, n_reads=None):
+def parking(w, vdd, reads):
+    """TAIL, X1 and X2 against the rails around the EN edges of the first two reads, and the first bit's
+    VY - VOFF at STROBE in the second read less that in the first, all in mV."""
+    if len(reads) < 2:
+        raise TableError("the parking figures need two reads, found %d" % len(reads))
+    en_r = w["en"].edges(vdd, True)
+    en_f = w["en"].edges(vdd, False)
+    strobe_r = w["strobe"].edges(vdd, True)
+    edges = []
+    levels = []
+    for r, rd in enumerate(reads[:2]):
+        rise = first_after(en_r, rd["t0"] - 1e-6, rd["t_end"])
+        fall = first_after(en_f, rd["t0"], rd["t_end"] + 1e-6)
+        if rise is None or fall is None:
+            raise TableError("read %d: EN does not rise and fall around it" % (r + 1))
+        strobe = first_after(strobe_r, rise, fall)
+        if strobe is None:
+            raise TableError("read %d: no STROBE while EN is high" % (r + 1))
+        edges += [rise, fall]
+        levels.append(w["xdut.vy"].at(strobe) - w["xdut.voff"].at(strobe))
+    if edges[2] <= edges[1]:
+        raise TableError("EN of the second read rises before that of the first falls")
+
+    # STEPS AT THE EDGES
+    for edge in edges:
+        if edge + EDGE_AFTER > w["en"].t[-1]:
+            raise TableError("the table ends less than %.3g us after the EN edge at %.6g s"
+                             % (EDGE_AFTER * 1e6, edge))
+        step = w["xdut.tail"].longest_step(edge - EDGE_BEFORE, edge + EDGE_RESOLVED)
+        if step > MAX_EDGE_STEP:
+            raise TableError("EN edge at %.6g s not resolved: a step of %.3g ns, longer than %.3g ns"
+                             % (edge, step * 1e9, MAX_EDGE_STEP * 1e9))
+
+    # WORST OF THE FOUR EDGES
+    windows = [(edge - EDGE_BEFORE, edge + EDGE_AFTER) for edge in edges]
+    high = max(w[name].max_between(a, b) for a, b in windows for name in ("xdut.x1", "xdut.x2"))
+    low = min(w["xdut.tail"].min_between(a, b) for a, b in windows)
+    between = w["xdut.tail"].min_between(edges[1], edges[2])
+    return {
+        "tail_min_between_mv": between * 1e3,
+        "x_above_vdd_mv": max(high - vdd, 0.0) * 1e3,
+        "tail_below_vss_mv": max(-low, 0.0) * 1e3,
+        "vdiff_change_mv": (levels[1] - levels[0]) * 1e3,
+    }
+
+
+def analyse(cols, vdd, t_read_max, tol, planted, n_reads=None, parked=True):
     t = cols["time"]
     w = {c: Wave(t, cols[c]) for c in cols if c != "time"}
     t_end_table = t[-1]
@@ -296,6 +365,8 @@ def analyse(cols, vdd, t_read_max, tol, planted, n_reads=None):
         "read_errors": len(errors),
         "reads": len(reads),
     }
+    if parked:
+        figs.update(parking(w, vdd, reads))
     return figs, keys, errors
 
 
@@ -316,6 +387,8 @@ def main(argv=None):
                          "'none' for a read of the drawn key, judged by repeat-read equality")
     ap.add_argument("--tol-ns", type=float, default=100.0,
                     help="settling allowed after DONE before EN must be low, and for the last capture")
+    ap.add_argument("--logic-only", action="store_true",
+                    help="the table holds the sequencer's lines alone, so TAIL, X1 and X2 are not judged")
     args = ap.parse_args(argv)
 
     def fail(msg):
@@ -348,14 +421,18 @@ def main(argv=None):
     planted_path = args.planted or os.path.join(os.path.dirname(os.path.abspath(args.table)), "planted.txt")
     try:
         planted = None if args.planted == "none" else read_planted(planted_path)[0]
-        cols = read_table(args.table)
-        figs, keys, errors = analyse(cols, vdd, t_max, args.tol_ns * 1e-9, planted, args.reads)
+        cols = read_table(args.table, not args.logic_only)
+        figs, keys, errors = analyse(cols, vdd, t_max, args.tol_ns * 1e-9, planted, args.reads,
+                                     not args.logic_only)
     except TableError as exc:
         return fail(str(exc))
     for e in errors:
         print("read_figures: read error: %s" % e, file=sys.stderr)
     for name in ("t_read_us", "t_bit_us", "i_avg_ua"):
         print("%s = %.6g" % (name, figs[name]))
+    if not args.logic_only:
+        for name in ("tail_min_between_mv", "x_above_vdd_mv", "tail_below_vss_mv", "vdiff_change_mv"):
+            print("%s = %.6g" % (name, figs[name]))
     print("read_errors = %d" % figs["read_errors"])
     print("reads = %d" % figs["reads"])
     if planted is not None:

@@ -57,7 +57,7 @@ def read_lines(t0, first_cycles, bit_cycles, key, bit_level=None, done=True, en_
             "key": key}
 
 
-def write_table(path, reads, i_read=2e-6, i_idle=10e-6, planted=None):
+def write_table(path, reads, i_read=2e-6, i_idle=10e-6, planted=None, analog=None):
     """Write a wrdata-style table of the given reads (list of read_lines results with their t0), and beside it
     a planted-key table of PLANTED (default the first read's key)."""
     start, done, en, bit = [], [], [], []
@@ -92,13 +92,14 @@ def write_table(path, reads, i_read=2e-6, i_idle=10e-6, planted=None):
         return i_idle
 
     spans_points = sorted({a for a, _ in spans} | {b for _, b in spans} | {(a + b) / 2 for a, b in spans})
-    times = sorted(set(times) | set(spans_points))
+    times = sorted(set(times) | set(spans_points) | set(analog.times if analog else []))
     with open(path, "w") as handle:
-        handle.write(" ".join(COLUMNS) + "\n")
+        handle.write(" ".join(COLUMNS + (ANALOG if analog else [])) + "\n")
         for time in times:
             row = [time, sample(lines["start"], time), sample(lines["done"], time), sample(lines["en"], time)]
             row += [sample(lines["sel%d" % k], time) for k in range(16)]
             row += [sample(lines["bit"], time), sample(lines["clk"], time), supply(time)]
+            row += analog.values(time) if analog else []
             handle.write(" ".join("%.12e" % value for value in row) + "\n")
     write_planted(os.path.dirname(str(path)), reads[0][1]["key"] if planted is None else planted)
     return path
@@ -119,8 +120,9 @@ def write_planted(folder, key, smallest_mv=1.5, name="planted.txt"):
     return path
 
 
-def figures(capsys, path, *extra):
-    code = read_figures.main([str(path), "--vdd", str(VDD), "--t-read-max-us", "500"] + list(extra))
+def figures(capsys, path, *extra, logic_only=True):
+    flags = ["--logic-only"] if logic_only else []
+    code = read_figures.main([str(path), "--vdd", str(VDD), "--t-read-max-us", "500"] + flags + list(extra))
     out, err = capsys.readouterr()
     values = {}
     for line in out.splitlines():
@@ -257,15 +259,16 @@ def test_planted_sign(tmp_path, capsys):
 def test_late_done(tmp_path, capsys):
     t0 = 4 * PERIOD
     path = write_table(tmp_path / "late.txt", [(t0, read_lines(t0, 49, FAST_BITS, KEY))])
-    code = read_figures.main([str(path), "--vdd", str(VDD), "--t-read-max-us", "370"])
+    code = read_figures.main([str(path), "--vdd", str(VDD), "--t-read-max-us", "370", "--logic-only"])
     out, err = capsys.readouterr()
     assert code == 0, err
     assert "read_errors = 1" in out
 
 
 # BROKEN INPUTS
-def run_script(path, *extra):
-    return subprocess.run([sys.executable, SCRIPT, str(path), "--vdd", "1.8", "--range", "fast"] + list(extra),
+def run_script(path, *extra, logic_only=True):
+    flags = ["--logic-only"] if logic_only else []
+    return subprocess.run([sys.executable, SCRIPT, str(path), "--vdd", "1.8", "--range", "fast"] + flags + list(extra),
                           capture_output=True, text=True, timeout=60)
 
 
@@ -363,7 +366,8 @@ def test_range_from_environment(tmp_path, fast_range, errors):
     slow = [49] + [26] * 15
     write_table(tmp_path / "read.txt", [(t0, read_lines(t0, 49, slow, KEY))])
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_FAST_RANGE=fast_range)
-    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, timeout=60, env=environment)
+    done = subprocess.run([sys.executable, SCRIPT, "--logic-only"], capture_output=True, text=True, timeout=60,
+                          env=environment)
     assert done.returncode == 0, done.stderr
     assert "t_read_us = 439.01" in done.stdout
     assert "read_errors = %s" % errors in done.stdout
@@ -371,6 +375,122 @@ def test_range_from_environment(tmp_path, fast_range, errors):
 
 def test_bad_range_in_environment(tmp_path):
     environment = dict(os.environ, SIGNOFF_FAST_RANGE="0.5")
-    done = subprocess.run([sys.executable, SCRIPT, str(good_table(tmp_path)), "--vdd", "1.8"],
+    done = subprocess.run([sys.executable, SCRIPT, str(good_table(tmp_path)), "--vdd", "1.8", "--logic-only"],
                           capture_output=True, text=True, timeout=60, env=environment)
     assert done.returncode == 2
+
+
+# PARKING FIGURES
+ANALOG = ["v(strobe)", "v(xdut.vy)", "v(xdut.voff)", "v(xdut.tail)", "v(xdut.x1)", "v(xdut.x2)"]
+READ_STARTS = (4 * PERIOD, 400 * PERIOD)
+
+
+class Analog:
+    """TAIL, X1, X2, VY, VOFF and STROBE of two reads, with glitches of (node, time, height in V) added."""
+
+    def __init__(self, reads, levels, glitches, dense=True):
+        self.reads = reads
+        self.levels = levels
+        self.glitches = glitches
+        self.strobe = digital([(read["captures"][0] - 0.5 * PERIOD, VDD) for _, read in reads]
+                              + [(read["captures"][0] - 0.1 * PERIOD, 0.0) for _, read in reads])
+        self.times = [t for t, _ in self.strobe]
+        for _, read in reads:
+            for edge in (read["en"][0][0], read["en"][1][0]):
+                self.times += [edge + k * 1e-9 for k in range(-30, 2200, 1 if dense else 500)]
+        for _, time, _ in glitches:
+            self.times += [time - 5e-9, time, time + 5e-9]
+
+    def inside(self, time):
+        for index, (_, read) in enumerate(self.reads):
+            rise, fall = read["en"][0][0], read["en"][1][0]
+            if rise <= time <= fall:
+                return index, min((time - rise) / 1e-6, 1.0)
+        return None, 0.0
+
+    def values(self, time):
+        index, ramp = self.inside(time)
+        tail = 0.2 * ramp
+        x = VDD - 0.2 * ramp
+        vy = self.levels[index] if index is not None else VDD
+        nodes = {"tail": tail, "x1": x, "x2": x}
+        for node, at, height in self.glitches:
+            if abs(time - at) < 5e-9:
+                nodes[node] += height * (1 - abs(time - at) / 5e-9)
+        return [sample(self.strobe, time), vy, 0.9, nodes["tail"], nodes["x1"], nodes["x2"]]
+
+
+def parked_table(tmp_path, glitches, levels=(0.902, 0.9025), dense=True, starts=READ_STARTS):
+    reads = [(t0, read_lines(t0, 49, FAST_BITS, KEY)) for t0 in starts]
+    fall1, rise2, fall2 = reads[0][1]["en"][1][0], reads[1][1]["en"][0][0], reads[1][1]["en"][1][0]
+    edges = {"fall1": fall1, "rise2": rise2, "fall2": fall2, "gap": (fall1 + rise2) / 2}
+    analog = Analog(reads, levels, [(node, edges[edge] + delay, height) for node, edge, delay, height in glitches],
+                    dense)
+    return write_table(tmp_path / "parked.txt", reads, analog=analog)
+
+
+GLITCHES = [("x1", "fall1", 20e-9, 0.040), ("x2", "fall2", 40e-9, 0.070),
+            ("tail", "rise2", 3e-9, -0.030), ("tail", "gap", 0.0, -0.055)]
+
+
+def test_parking_known_answer(tmp_path, capsys):
+    code, values, err = figures(capsys, parked_table(tmp_path, GLITCHES), "--reads", "2", logic_only=False)
+    assert code == 0, err
+    assert float(values["x_above_vdd_mv"]) == pytest.approx(70.0, abs=0.5)
+    assert float(values["tail_below_vss_mv"]) == pytest.approx(30.0, abs=1.0)
+    assert float(values["tail_min_between_mv"]) == pytest.approx(-55.0, abs=0.5)
+    assert float(values["vdiff_change_mv"]) == pytest.approx(0.5, abs=1e-3)
+    assert values["read_errors"] == "0"
+
+
+@pytest.mark.parametrize("first, second", [(0.070, 0.040), (0.040, 0.070)])
+def test_worst_x_in_either_order(tmp_path, capsys, first, second):
+    glitches = [("x2", "fall1", 20e-9, first), ("x1", "rise2", 0.0, second)]
+    code, values, err = figures(capsys, parked_table(tmp_path, glitches), logic_only=False)
+    assert code == 0, err
+    assert float(values["x_above_vdd_mv"]) == pytest.approx(70.0, abs=0.5)
+
+
+@pytest.mark.parametrize("first, second", [(-0.080, -0.020), (-0.020, -0.080)])
+def test_worst_tail_in_either_order(tmp_path, capsys, first, second):
+    glitches = [("tail", "fall1", 10e-9, first), ("tail", "fall2", 10e-9, second)]
+    code, values, err = figures(capsys, parked_table(tmp_path, glitches), logic_only=False)
+    assert code == 0, err
+    assert float(values["tail_below_vss_mv"]) == pytest.approx(80.0, abs=0.5)
+    # only the first fall lies between the reads
+    assert float(values["tail_min_between_mv"]) == pytest.approx(1e3 * first, abs=0.5)
+
+
+def test_parking_signs(tmp_path, capsys):
+    # TAIL above VSS and X below VDD are no excursion, and a lower VY in the second read is a negative change
+    glitches = [("tail", "rise2", 3e-9, 0.050), ("x1", "fall1", 20e-9, -0.040)]
+    code, values, err = figures(capsys, parked_table(tmp_path, glitches, levels=(0.9025, 0.902)),
+                                logic_only=False)
+    assert code == 0, err
+    assert float(values["tail_below_vss_mv"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(values["x_above_vdd_mv"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(values["vdiff_change_mv"]) == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_coarse_steps_at_an_edge_fail(tmp_path):
+    done = run_script(parked_table(tmp_path, GLITCHES, dense=False), logic_only=False)
+    assert done.returncode == 2
+    assert "not resolved" in done.stderr
+
+
+def test_parking_needs_two_reads(tmp_path):
+    reads = [(READ_STARTS[0], read_lines(READ_STARTS[0], 49, FAST_BITS, KEY))]
+    path = write_table(tmp_path / "one.txt", reads, analog=Analog(reads, (0.902,), []))
+    done = run_script(path, logic_only=False)
+    assert done.returncode == 2
+    assert "two reads" in done.stderr
+
+
+@pytest.mark.parametrize("column", ["v(xdut.tail)", "v(xdut.x2)", "v(strobe)"])
+def test_parking_column_missing(tmp_path, column):
+    path = parked_table(tmp_path, GLITCHES)
+    text = open(path).read().replace(column, "v(other)", 1)
+    open(path, "w").write(text)
+    done = run_script(path, logic_only=False)
+    assert done.returncode == 2
+    assert "missing column" in done.stderr

@@ -27,7 +27,8 @@ def smoke(tmp_path_factory):
 
 def figures(table, range_name):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "read_figures.py"), str(table),
-                           "--vdd", "1.8", "--range", range_name, "--reads", "2", "--planted", "none"],
+                           "--vdd", "1.8", "--range", range_name, "--reads", "2", "--planted", "none",
+                           "--logic-only"],
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     return dict(line.split(" = ") for line in done.stdout.splitlines())
