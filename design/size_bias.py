@@ -10,6 +10,9 @@ TEMP = {"tt": 27, "ss_cold": -40, "ff_hot": 85}
 TIMER_CAP = 0.62e-12
 TIMER_CURRENT = 100e-9
 FIRST_RESET = 16e-6
+# TAIL park: the delay capacitor on TPK and the splitter charge it must absorb at EN's rise
+PARK_CAP = 32e-15
+PARK_WIDTH = 1.68
 # the replica's source sits on TR with its body on VSS; an operating point of puf_bias puts VBSI 50 to 60 mV
 # above the table's VGS, which is taken at VSB = 0
 REPLICA_BODY_V = 0.06
@@ -112,6 +115,20 @@ def main():
              f" gm/ID {half['gm_id']:.1f}, six more legs in the fast range")
         line("XRSTA", "VRST copies the four VREF legs; the fast range adds XRSTX, one 2.52/4 leg pair, and the boost"
              " puts 2.52/4 on VRST and 0.84/4 on VREF")
+
+        leak = point_at_vgs("nfet_01v8", corner, 0.15, 0.0) * PARK_WIDTH
+        closed = point_at_vgs("nfet_01v8", corner, 0.15, min(vdd, 1.5)) * PARK_WIDTH
+        park_vth = point("nfet_01v8", corner, 0.15, PARK_WIDTH, 1e-7)["vgs"]
+        release = PARK_CAP * (vdd - park_vth) / (0.5 * TIMER_CURRENT)
+        line("XPKT", f"nfet {PARK_WIDTH}/0.15: {leak * 1e12:.2g} pA open at VDS 0.6 V against the 50 nA LP tail,"
+             f" {closed * 1e6:.0f} uA closed at VGS {min(vdd, 1.5):.2f} V")
+        line("XCTP", f"{PARK_CAP * 1e15:.0f} fF from VDD to XPKT's {park_vth:.2f} V on one 50 nA unit:"
+             f" the park opens {release * 1e6:.2f} us after EN rises, as VBS returns")
+        line("XDNCXA", "the boost adds three VBP units (XPNCX) and a diode stack of three times the W/L to VBNC,"
+             " so the line keeps its level and charges four times as fast")
+        line("XDPCX", "the boost adds four VBN units (XKPCB) and a diode of four times the W/L to VBPC, likewise")
+        line("XNFR1", "the fast range adds two followers and two VBN units to the VBN line, which carries ten"
+             " times the gate load")
 
         threshold = trip(corner, vdd)
         boost = TIMER_CAP * (vdd - threshold) / TIMER_CURRENT

@@ -51,11 +51,11 @@ XT9 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=
 * TAIL PARK
 * TAIL is held at VSS while EN is low and for about a microsecond after EN rises. SPLIT closes the splitter's
 * sources onto TAIL with EN, and their channels, cut off by the parked VBS, hold up to -0.4 V until VBS is back.
-XPKT TAIL TPK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.5 kOhm closed and 9 pA open at ff_hot
+XPKT TAIL TPK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.5 kOhm closed, 9 pA open at ff_hot with TAIL at 0.3 V
 XTPP TPK EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the park within a nanosecond of EN falling
 XTPN TPK EN TPM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XTPS TPM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA unit on the reference diode, as XTDN1
-XCTP TPK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, discharged by the 50 nA unit to XPKT's threshold in about 1 us
+XCTP TPK VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, discharged by the 50 nA unit to XPKT's threshold in about 1 us
 
 * VBNC
 XPNC0 PNC0 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 50 nA, two thirds of the VBP unit
