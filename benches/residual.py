@@ -18,7 +18,8 @@ SAME_DRAW = 1e-6
 MAX_STEP = {1: 0.5e-6, 0: 2e-6}
 RAIL_DRIVE = 30e-3
 DEVICE = "@m.xpair{}.xm{}.msky130_fd_pr__nfet_01v8"
-TAIL_UNITS = [f"@m.xbias.xt{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(10)]
+# every device that draws from TAIL to VSS, the open park switch's leakage too
+TAIL_UNITS = [f"@m.xbias.{name}.msky130_fd_pr__nfet_01v8[id]" for name in [f"xt{k}" for k in range(10)] + ["xpkt"]]
 
 
 def deck(run):

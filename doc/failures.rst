@@ -416,3 +416,29 @@ the supplies with a second VSS trunk as a shield, and VY's hold-gate device sits
 The residual without mismatch fell to 0.066 to 0.099 mV at tt fast and to 0.238 mV at worst at ff_hot LP.
 What is left comes from the controls (COMP, COMPB and CLAMP) coupling into VOFF, VA, VY and HM, and is
 left to the core's redraw.
+
+TAIL below VSS between reads
+----------------------------
+
+When EN fell, VCM, VBN and VBS were parked within 2 ns while nothing held TAIL, so the pairs' gate charge
+pulled it to -0.28 V at ff_hot, and only junction leakage brought it back. The splitter, cut off while
+SPLIT is low, also kept -0.2 to -0.47 V on its inner nodes, and SPLIT shared that into TAIL at the next EN
+rise. A 1.68/0.15 switch in puf_bias now holds TAIL at VSS while EN is low and until about 1 us after EN
+rises (a 32 fF delay discharged by a 50 nA unit). TAIL stays within 12 mV of VSS between reads and within
+48 mV at the edges (read bench at tt, ss_cold and ff_hot, both ranges, commit bdca0f3).
+
+X1 and X2 above VDD at EN's fall
+--------------------------------
+
+VBP and VBPC were parked in about 10 ns and lifted X1 and X2 by up to 125 mV through the pfet cascodes,
+faster than the clamps could hold them. Their park switches are now L = 2 um, so the lines rise in about
+100 ns, and X1 and X2 stay within 37 mV of VDD (same runs).
+
+Bias late at 90 nA
+------------------
+
+The boost drove VBNC and VBPC only through pull-down units, so the lines had to settle again after the
+boost ended, and at 90 nA the boost also ends later. The bias settled at 17.1 us at ss_cold in the fast
+range, against 16 us. Each boost unit now comes with a diode of matching W/L, so the lines keep their
+level during the boost, and the fast range drives the VBN line harder. Over 90 to 110 nA at tt, ss_cold
+and ff_hot the bias settles within 12.45 us in the fast range (bias bench, commit bdca0f3).
