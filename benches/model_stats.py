@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy
 
@@ -10,7 +11,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import model  # noqa: E402
 import netlist  # noqa: E402
-import residual  # noqa: E402
 import runenv  # noqa: E402
 
 sys.path.insert(0, os.path.join(runenv.ROOT, "design"))
@@ -18,8 +18,12 @@ import residual_budget  # noqa: E402
 
 KEYS = 2000
 KEY_SEED = 7
-GAIN_STEP = 0.2e-3
 PAIR_GEOMETRY = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
+SIGMAS = os.path.join(runenv.ROOT, "benches", "model_sigmas.toml")
+# order of a sample's terms in keys.txt
+SAMPLE_TERMS = ("V_LOAD", "V_AUX", "V_SPLITTER", "Q_INJ")
+SIGMA_KEYS = {"V_LOAD": ("v_load_mv", 1e-3), "V_AUX": ("v_aux_mv", 1e-3), "V_SPLITTER": ("v_splitter_mv", 1e-3),
+              "Q_INJ": ("q_inj_fc", 1e-15), "OP_COMMON": ("op_common_mv", 1e-3), "OP_PAIR": ("op_pair_mv", 1e-3)}
 # flicker noise is counted down to 1 Hz, for re-reads within about a second of each other
 NOISE_LOW_HZ = 1.0
 NOISE_HIGH_HZ = 1e8
@@ -87,11 +91,58 @@ def key_statistics(keys):
     return float(bits.mean()), float(uniqueness)
 
 
-def run_keys(folder, parameters, sigma_pair, noise):
+# BLOCK TERM SPREAD
+def read_sigmas(path, fast):
+    """The block terms' sigmas (V, and C for Q_INJ) of one range from the generated table at PATH."""
+    if not os.path.exists(path):
+        raise measure.MeasureError(f"no table of block sigmas {path}")
+    with open(path, "rb") as handle:
+        try:
+            table = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise measure.MeasureError(f"{path}: {error}") from None
+    section = table.get("fast" if fast else "lp")
+    if not isinstance(section, dict):
+        raise measure.MeasureError(f"{path}: no section for fast_range={fast}")
+    sigmas = {}
+    for name, (key, scale) in SIGMA_KEYS.items():
+        value = section.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 <= value < 100:
+            raise measure.MeasureError(f"{path}: {key} is {value!r}, not a sigma")
+        sigmas[name] = value * scale
+    return sigmas
+
+
+def draw_keys(terms, sigmas, sigma_pair, count, seed):
+    """COUNT samples: block terms about the run without mismatch, and each pair's offset and own term.
+
+    Every term is drawn alone with its measured sigma. A pair's operating-point term is the sample's
+    common part plus the pair's own.
+    """
+    rng = numpy.random.default_rng(seed)
+    base_op = (terms["OP0"] + terms["OP1"]) / 2
+    keys = []
+    for _ in range(count):
+        drawn = {name: terms[name] + sigmas[name] * rng.standard_normal() for name in SAMPLE_TERMS}
+        common = sigmas["OP_COMMON"] * rng.standard_normal()
+        pairs = [(sigma_pair * rng.standard_normal(), base_op + common + sigmas["OP_PAIR"] * rng.standard_normal())
+                 for _ in range(16)]
+        keys.append((drawn, pairs))
+    return keys
+
+
+def write_keys(path, keys):
+    with open(path, "w") as handle:
+        for terms, pairs in keys:
+            handle.write(" ".join(f"{terms[name]:.9e}" for name in SAMPLE_TERMS))
+            handle.write("".join(f" {offset:.9e} {term:.9e}" for offset, term in pairs) + "\n")
+
+
+def run_keys(folder, parameters, noise, count):
     binary = os.path.join(folder, "model_stats_tb.vvp")
     overrides = [f"-Pmodel_stats_tb.{name}={value:.12g}" for name, value in parameters.items()]
-    overrides += [f"-Pmodel_stats_tb.KEYS={KEYS}", f"-Pmodel_stats_tb.SEED={KEY_SEED}",
-                  f"-Pmodel_stats_tb.SIGMA_PAIR={sigma_pair:.12g}", f"-Pmodel_stats_tb.NOISE_RMS={noise:.12g}"]
+    overrides += [f"-Pmodel_stats_tb.KEYS={count}", f"-Pmodel_stats_tb.SEED={KEY_SEED}",
+                  f"-Pmodel_stats_tb.NOISE_RMS={noise:.12g}"]
     build = subprocess.run(["iverilog", "-g2012", "-s", "model_stats_tb", "-o", binary] + overrides + STATS_FILES,
                            capture_output=True, text=True)
     if build.returncode or not os.path.exists(binary):
@@ -99,7 +150,7 @@ def run_keys(folder, parameters, sigma_pair, noise):
     simulation = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=folder)
     keys = [int(value, 16) for value in re.findall(r"^key = ([0-9a-f]{4})$", simulation.stdout, re.M)]
     counts = dict(re.findall(r"^(bits|near_bits) = (\d+)$", simulation.stdout, re.M))
-    if simulation.returncode or len(keys) != KEYS or len(counts) != 2 or int(counts["bits"]) != 16 * KEYS:
+    if simulation.returncode or len(keys) != count or len(counts) != 2 or int(counts["bits"]) != 16 * count:
         raise measure.MeasureError(f"the model's key run failed:\n{simulation.stdout[-2000:]}{simulation.stderr}")
     return keys, int(counts["near_bits"])
 
@@ -123,25 +174,26 @@ def main():
     noise = integrated_noise(frequencies, density, integration)
 
     # MODEL PARAMETERS
-    aux = model.aux_devices(model.core_netlist(run))
-    session, times = residual.session_for(run)
-    with session:
-        parameters, zero_dvy = session.branch(lambda branch: model.characterise(branch, times, run, aux, GAIN_STEP))
-    parameters["V_SPLIT"] = 0.0
-    calibration = model.build_model(os.path.join(run.folder, "model_calibration"), run.fast, parameters, 0.0)
-    parameters["V_SPLIT"] = zero_dvy / parameters["GAIN"] - model.run_model(calibration, "zero")[0]
+    devices = model.Devices(model.core_netlist(run))
+    typical = model.Systematic(run, devices)
 
     # KEYS
-    sigma_vth = residual_budget.kit_sigmas({PAIR_GEOMETRY}, run.folder)[PAIR_GEOMETRY]
-    sigma_pair = sigma_vth * 2 ** 0.5
-    keys, near = run_keys(run.folder, parameters, sigma_pair, noise)
-    ones, uniqueness = key_statistics(keys)
+    sigmas = read_sigmas(SIGMAS, run.fast)
+    sigma_pair = residual_budget.kit_sigmas({PAIR_GEOMETRY}, run.folder)[PAIR_GEOMETRY] * 2 ** 0.5
+    keys = draw_keys(typical.terms, sigmas, sigma_pair, KEYS, KEY_SEED)
+    write_keys(os.path.join(run.folder, "keys.txt"), keys)
+    parameters = {name: value for name, value in model.model_parameters(typical.parameters, typical.terms).items()
+                  if name not in SAMPLE_TERMS + ("OP0", "OP1")}
+    found, near = run_keys(run.folder, parameters, noise, KEYS)
+    ones, uniqueness = key_statistics(found)
 
     print(f"noise_density_1khz_nv = {numpy.interp(1e3, frequencies, density) * 1e9:.3f}")
     print(f"noise_rms_uv = {noise * 1e6:.3f}")
     print(f"sigma_pair_mv = {sigma_pair * 1e3:.3f}")
-    print(f"model_residual_mv = {parameters['V_SPLIT'] * 1e3:.6f}")
-    print(f"keys = {len(keys)}")
+    for name, (key, scale) in SIGMA_KEYS.items():
+        print(f"sigma_{key} = {sigmas[name] / scale:.6f}")
+    print(f"model_residual_mv = {typical.statics['bit0'] * 1e3:.6f}")
+    print(f"keys = {len(found)}")
     print(f"ones_fraction = {ones:.6f}")
     print(f"uniqueness_pct = {uniqueness * 100:.4f}")
     print(f"instability_pct = {near / (16 * KEYS) * 100:.4f}")

@@ -3,25 +3,31 @@
 `timescale 1ns / 1ps
 
 module model_tb #(
-    parameter int  FAST        = 1,
-    parameter real PAIR1       = 0.0,      // V, pair 1's offset
-    parameter real V_SPLIT     = 0.0,
-    parameter real R_AUX       = 0.2,
-    parameter real C_HOLD      = 1.0e-12,
-    parameter real Q_INJ       = 0.0,
-    parameter real V_SHARE     = 0.0,
-    parameter real I_LEAK_UP   = 0.0,
-    parameter real I_LEAK_DOWN = 0.0,
-    parameter real TAU_LOOP    = 2.4e-6,
-    parameter real K_RESET     = 0.0,
-    parameter real V_RAIL      = 0.8,
-    parameter real VREF_MOVE   = 0.0,
-    parameter real V_KICK      = 0.0,
-    parameter real GAIN        = 300.0
+    parameter int  FAST           = 1,
+    parameter real OP0            = 0.0,  // V, operating-point terms of pairs 0 and 1
+    parameter real OP1            = 0.0,
+    parameter real V_LOAD         = 0.0,
+    parameter real V_AUX          = 0.0,
+    parameter real V_SPLITTER     = 0.0,
+    parameter real Q_INJ          = 0.0,
+    parameter real C_HOLD         = 1.0e-12,
+    parameter real R_AUX          = 0.2,
+    parameter real TAU_LOOP       = 2.4e-6,
+    parameter real TAU_STRAIGHT   = 4.8e-6,
+    parameter real W_SHARE        = 0.5,
+    parameter real V_SHARE        = 0.0,
+    parameter real I_LEAK_UP      = 0.0,
+    parameter real I_LEAK_DOWN    = 0.0,
+    parameter real K_RESET        = 0.0,
+    parameter real V_RAIL         = 0.8,
+    parameter real VREF_MOVE      = 0.0,
+    parameter real V_KICK         = 0.0,
+    parameter real GAIN           = 300.0,
+    parameter real V_SPLIT        = 0.0,
+    parameter real V_LATER        = 0.0
 );
 
     localparam real PERIOD_NS = FAST ? 1000.0 : 1.0e9 / 32768.0;
-    localparam real RAIL_DRIVE = 30.0e-3;  // pair 0 sends VY to a rail, as in the residual bench
 
     logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0;
     logic        en, rng, split, chop, yrst, comp, strobe, done, busy, bit_out;
@@ -35,9 +41,10 @@ module model_tb #(
     );
 
     puf_model #(
-        .V_SPLIT(V_SPLIT), .R_AUX(R_AUX), .C_HOLD(C_HOLD), .Q_INJ(Q_INJ), .V_SHARE(V_SHARE),
-        .I_LEAK_UP(I_LEAK_UP), .I_LEAK_DOWN(I_LEAK_DOWN), .TAU_LOOP(TAU_LOOP), .K_RESET(K_RESET), .V_RAIL(V_RAIL),
-        .VREF_MOVE(VREF_MOVE), .V_KICK(V_KICK), .GAIN(GAIN)
+        .V_LOAD(V_LOAD), .V_AUX(V_AUX), .V_SPLITTER(V_SPLITTER), .Q_INJ(Q_INJ), .C_HOLD(C_HOLD),
+        .R_AUX(R_AUX), .TAU_LOOP(TAU_LOOP), .TAU_STRAIGHT(TAU_STRAIGHT), .W_SHARE(W_SHARE), .V_SHARE(V_SHARE), .I_LEAK_UP(I_LEAK_UP), .I_LEAK_DOWN(I_LEAK_DOWN),
+        .K_RESET(K_RESET), .V_RAIL(V_RAIL), .VREF_MOVE(VREF_MOVE), .V_KICK(V_KICK), .GAIN(GAIN),
+        .V_SPLIT(V_SPLIT), .V_LATER(V_LATER)
     ) u_model (
         .EN(en), .RNG(rng), .SEL(sel), .SPLIT(split), .CHOP(chop), .YRST(yrst),
         .COMP(comp), .STROBE(strobe), .BIT(bit_out)
@@ -55,10 +62,15 @@ module model_tb #(
         if (strobes == 2) $finish;
     end
 
+    // PAIR OFFSETS
+    // +pair0=V and +pair1=V set the pairs' offsets, zero where not given
     initial begin
-        if ($test$plusargs("after_zero")) u_model.pair_offset[0] = 0.0;
-        else u_model.pair_offset[0] = $test$plusargs("after_low") ? RAIL_DRIVE : -RAIL_DRIVE;
-        u_model.pair_offset[1] = PAIR1;
+        real offset;
+        #1;
+        if ($value$plusargs("pair0=%f", offset)) u_model.pair_offset[0] = offset;
+        if ($value$plusargs("pair1=%f", offset)) u_model.pair_offset[1] = offset;
+        u_model.op_term[0] = OP0;
+        u_model.op_term[1] = OP1;
         #(2.2 * PERIOD_NS) rst_n = 1'b1;
         @(posedge clk);
         #(PERIOD_NS / 4.0) start = 1'b1;

@@ -3,25 +3,31 @@
 `timescale 1ns / 1ps
 
 module puf_model #(
-    // RESIDUAL TERMS, at the input unless named otherwise
-    parameter real V_SPLIT    = 0.0,      // V, static error of the load in comparison, less the held part
-    parameter real R_AUX      = 0.2,      // gm_aux / gm_in
-    parameter real C_HOLD     = 1.0e-12,  // F
-    parameter real Q_INJ      = 0.0,      // C onto C_hold as COMP falls
-    parameter real V_SHARE    = 0.0,      // V on VOFF, charge share of the hold capacitors at SEL
-    parameter real I_LEAK_UP  = 0.0,      // A into VOFF while VY sits high
-    parameter real I_LEAK_DOWN = 0.0,     // A into VOFF while VY sits low
-    parameter real TAU_LOOP   = 2.4e-6,   // s, compensation loop time constant
-    parameter real V_PRESET   = 0.0,      // V on VOFF, preset error before the first bit
-    parameter real K_RESET    = 0.0,      // share of VY - VREF that the VY reset leaves on VOFF
-    parameter real V_RAIL     = 0.8,      // V, VY's swing from VREF at the end of a comparison
-    parameter real VREF_MOVE  = 0.0,      // V, VREF's move from COMP falling to STROBE
-    parameter real V_KICK     = 0.0,      // V on VY - VOFF, handover at SEL
-    parameter real GAIN       = 300.0,    // VY - VOFF at STROBE per volt at the input
-    parameter real V_LATCH    = 0.0,      // V, latch offset behind the followers
+    // SAMPLE TERMS, from the sample's own block benches
+    parameter real V_LOAD      = 0.0,      // V at the input, load offset with the loop open, aux part removed
+    parameter real V_AUX       = 0.0,      // V on VOFF, aux pair offset from the preset level
+    parameter real V_SPLITTER  = 0.0,      // V at the input, splitter's split, half the balance change from crossed to straight
+    parameter real Q_INJ       = 0.0,      // C onto C_hold as COMP falls
+    parameter real C_HOLD      = 1.0e-12,  // F
+    // SYSTEMATIC TERMS, from the run without mismatch
+    parameter real R_AUX       = 0.2,      // gm_aux / gm_in
+    parameter real TAU_LOOP    = 2.4e-6,   // s, loop time constant on C_hold alone
+    parameter real TAU_STRAIGHT = 4.8e-6,  // s, loop time constant with both capacitors
+    parameter real W_SHARE     = 0.5,      // second capacitor's share of the charge on the two
+    parameter real V_SHARE     = 0.0,      // V on VOFF at SEL beyond the charge average
+    parameter real I_LEAK_UP   = 0.0,      // A into VOFF while VY sits high
+    parameter real I_LEAK_DOWN = 0.0,      // A into VOFF while VY sits low
+    parameter real K_RESET     = 0.0,      // share of VY - VREF that the VY reset leaves on VOFF
+    parameter real V_RAIL      = 0.8,      // V, VY's swing from VREF at the end of a comparison
+    parameter real VREF_MOVE   = 0.0,      // V, VREF's move from COMP falling to STROBE
+    parameter real V_KICK      = 0.0,      // V on VY - VOFF, handover at SEL
+    parameter real GAIN        = 300.0,    // VY - VOFF at STROBE per volt at the input
+    parameter real V_SPLIT     = 0.0,      // V at the input, static error of every bit that the terms above leave
+    parameter real V_LATER     = 0.0,      // V at the input, later bits' static error beyond V_SPLIT
+    parameter real V_LATCH     = 0.0,      // V, latch offset behind the followers
     // NOISE
-    parameter real NOISE_RMS  = 0.0,      // V at the input over one comparison
-    parameter int  SEED       = 1
+    parameter real NOISE_RMS   = 0.0,      // V at the input over one comparison
+    parameter int  SEED        = 1
 ) (
     input  logic        EN,
     input  logic        RNG,
@@ -34,38 +40,72 @@ module puf_model #(
     output logic        BIT
 );
 
-    // PAIR OFFSETS
-    // gate difference that balances pair k with an ideal load, first device minus second (about its
-    // threshold difference); the bench or the key statistics set them
+    // SAMPLE AND PAIR TERMS
+    // the parameters set a single sample, and a testbench may set another one before EN rises;
+    // pair_offset is the gate difference that balances pair k with an ideal load, first device minus
+    // second, and op_term is the change of the load's balance from the splitter to pair k set equal
+    real load_offset, aux_offset, split_error, hold_charge;
     real pair_offset [16];
+    real op_term     [16];
+
+    // LOOP BALANCE
+    // VOFF at which the loop balances with each tail, from the preset level
+    function automatic real target_straight();
+        return aux_offset + load_offset / R_AUX;
+    endfunction
+
+    function automatic real target_crossed();
+        return target_straight() - 2.0 * split_error / R_AUX;
+    endfunction
+
+    function automatic real target_pair(int k);
+        return 0.5 * (target_straight() + target_crossed()) + op_term[k] / R_AUX;
+    endfunction
 
     // LOOP STATE
-    real    error;          // VOFF less the value that the last compensation converged to
-    real    t_close;        // COMP rising
-    real    t_open;         // COMP falling
-    real    t_select;       // SEL rising
-    real    leak;           // leakage now flowing into C_hold
+    real    voff;           // V, VOFF from the preset level
+    real    va;             // V, second hold capacitor from the preset level
+    real    balance;        // V, VOFF at which the present tail balances the load
+    real    leak;           // A into C_hold
+    real    held_area;      // V s, VOFF against the balance from COMP falling
     real    swing;          // VY's expected swing from VREF at STROBE
     real    residual;       // last bit's residual at the input
     real    noise;          // last bit's noise at the input
-    real    held_area;      // integral of the held error from COMP falling, V s
-    real    t_mark;         // time of the last update of held_area
+    real    t_mark;         // s, last update of the state
+    real    t_open;         // s, COMP falling
+    real    t_select;       // s, SEL rising
+    logic   closed;         // loop closed since the last update
+    logic   held;           // hold gate open since the last update
+    logic   joined;         // second capacitor on VOFF
+    logic   first_bit;
     int     selected;
     int     seed_state;
 
     initial begin
-        for (int k = 0; k < 16; k++) pair_offset[k] = 0.0;
+        for (int k = 0; k < 16; k++) begin
+            pair_offset[k] = 0.0;
+            op_term[k]     = 0.0;
+        end
+        load_offset = V_LOAD;
+        aux_offset  = V_AUX;
+        split_error = V_SPLITTER;
+        hold_charge = Q_INJ;
         seed_state = SEED;
-        error      = V_PRESET;
+        voff       = 0.0;
+        va         = 0.0;
+        balance    = 0.0;
         leak       = 0.0;
+        held_area  = 0.0;
         swing      = 0.0;
         residual   = 0.0;
         noise      = 0.0;
-        held_area  = 0.0;
-        t_close    = 0.0;
+        t_mark     = 0.0;
         t_open     = 0.0;
         t_select   = 0.0;
-        t_mark     = 0.0;
+        closed     = 1'b0;
+        held       = 1'b0;
+        joined     = 1'b1;
+        first_bit  = 1'b1;
         selected   = 0;
         BIT        = 1'b0;
     end
@@ -74,66 +114,98 @@ module puf_model #(
         return $realtime * 1.0e-9;
     endfunction
 
-    // error and its integral advance with the leakage since the last update
+    // STATE UPDATE
+    // the closed loop pulls VOFF towards its balance, with both capacitors while they are joined;
+    // the open gate holds VOFF, which leaks, and the error against the balance is integrated
     task automatic advance();
-        real dt;
+        real dt, tau;
         dt = now_s() - t_mark;
-        held_area = held_area + (error + 0.5 * leak / C_HOLD * dt) * dt;
-        error     = error + leak / C_HOLD * dt;
-        t_mark    = now_s();
+        if (closed) begin
+            tau  = joined ? TAU_STRAIGHT : TAU_LOOP;
+            voff = balance + (voff - balance) * $exp(-dt / tau);
+        end else if (held) begin
+            held_area = held_area + (voff - balance + 0.5 * leak / C_HOLD * dt) * dt;
+            voff      = voff + leak / C_HOLD * dt;
+        end
+        if (joined) va = voff;
+        t_mark = now_s();
     endtask
 
-    // POWER-DOWN
-    always @(negedge EN) begin
-        error  = V_PRESET;
-        leak   = 0.0;
-        t_open = 0.0;
-        BIT    = 1'b0;
+    // the state after an edge holds until the next one
+    task automatic capture();
+        closed = COMP && !YRST && EN;
+        held   = !COMP && EN;
+    endtask
+
+    // POWER-DOWN AND PRESET
+    always @(EN) begin
+        advance();
+        voff      = 0.0;
+        va        = 0.0;
+        leak      = 0.0;
+        balance   = target_straight();
+        joined    = 1'b1;
+        first_bit = 1'b1;
+        if (!EN) BIT = 1'b0;
+        capture();
     end
 
-    // COMPENSATION
+    // the first reset joins VOFF to VY, which the reset holds at the preset level
     always @(posedge COMP) begin
         advance();
-        t_close = now_s();
-        leak    = 0.0;
+        if (YRST) voff = 0.0;
+        leak = 0.0;
+        capture();
     end
 
-    // the loop acts only once VY is released from its reset
-    always @(negedge YRST) begin
-        if (COMP) t_close = now_s();
+    always @(CHOP) begin
+        advance();
+        if (!CHOP && !joined) begin
+            // the second capacitor rejoins VOFF and their charges average
+            voff   = (1.0 - W_SHARE) * voff + W_SHARE * va + V_SHARE;
+            va     = voff;
+            joined = 1'b1;
+        end else if (CHOP) begin
+            joined = 1'b0;
+        end
+        if (SEL == 16'h0000) balance = CHOP ? target_crossed() : target_straight();
+        capture();
+    end
+
+    always @(YRST) begin
+        advance();
+        // the reset shares VY's swing with VOFF through the open gate's capacitance
+        if (YRST && !COMP && EN) voff = voff + K_RESET * (BIT ? V_RAIL : -V_RAIL);
+        capture();
     end
 
     always @(negedge COMP) begin
-        // the loop pulls the error towards zero with its own time constant, then the gate injects
-        error     = error * $exp(-(now_s() - t_close) / TAU_LOOP) + Q_INJ / C_HOLD;
+        advance();
+        voff      = voff + hold_charge / C_HOLD;
         t_open    = now_s();
-        t_mark    = t_open;
         held_area = 0.0;
-    end
-
-    // VY RESET
-    // the reset shares VY's swing with VOFF through the open gate's capacitance
-    always @(posedge YRST) begin
-        if (EN && t_open > 0.0) begin
-            advance();
-            error = error + K_RESET * (BIT ? V_RAIL : -V_RAIL);
-        end
+        capture();
     end
 
     // HANDOVER
     always @(SEL) begin
+        advance();
         if (SEL != 16'h0000) begin
-            advance();
             for (int k = 0; k < 16; k++) if (SEL[k]) selected = k;
             t_select = now_s();
-            error    = error + V_SHARE;
-            // VY leaves VREF towards the rail of the bit being read, by the integration gain, and the
-            // gate leaks towards it; a pair near its balance keeps VY near VREF and leaks nothing
-            swing = GAIN * (V_SPLIT - pair_offset[selected]);
+            balance  = target_pair(selected);
+            // VY leaves VREF towards the rail of the bit being read, and the gate leaks towards it;
+            // a pair near its balance keeps VY near VREF and leaks nothing
+            swing = GAIN * (R_AUX * (balance - voff) + (V_SPLIT + (first_bit ? 0.0 : V_LATER))
+                            - pair_offset[selected]);
             if (swing > V_RAIL) leak = I_LEAK_UP;
             else if (swing < -V_RAIL) leak = I_LEAK_DOWN;
             else leak = (swing > 0.0 ? I_LEAK_UP : -I_LEAK_DOWN) * swing / V_RAIL;
+        end else begin
+            leak    = 0.0;
+            balance = CHOP ? target_crossed() : target_straight();
         end
+        capture();
     end
 
     // DECISION
@@ -142,11 +214,12 @@ module puf_model #(
         advance();
         t_int    = now_s() - t_select;
         // a higher VOFF draws more from X2 through the aux pair, which acts as a negative input
-        residual = V_SPLIT
+        residual = (V_SPLIT + (first_bit ? 0.0 : V_LATER))
                  - R_AUX * (held_area - VREF_MOVE * (now_s() - t_open)) / t_int
                  + V_KICK / GAIN
                  + V_LATCH / GAIN;
         noise    = NOISE_RMS * $dist_normal(seed_state, 0, 1000000) / 1.0e6;
+        first_bit = 1'b0;
         // a pair whose first device has the higher threshold reads as 0
         BIT      = (pair_offset[selected] - residual + noise) < 0.0;
     end
