@@ -394,6 +394,16 @@ def systematic(session, times, run, devices, c_hold):
     rails = [session.branch(lambda branch: trace(branch, sign * residual.RAIL_DRIVE)) for sign in (1, -1)]
     gain = (stepped["strobe"]["dvy"] - zero["strobe"]["dvy"]) / step
 
+    hold_time = points["strobe"] - points["shared"]
+    return systematic_terms(zero, gain, apart, settling, rails, c_hold, hold_time)
+
+
+def systematic_terms(zero, gain, apart, settling, rails, c_hold, hold_time):
+    """Systematic parameters and static residuals from the traces of the run without mismatch.
+
+    ZERO is bit 0's trace at zero input, APART the bit-0 trace with one splitter half stepped (read at the
+    times SETTLING), and RAILS the traces with pair 0 sending VY to each rail.
+    """
     # SHARE
     # VOFF after the share is (1 - w) VOFF + w VA before it, plus the switches' charge
     moved = {name: {node: apart[name][node] - zero[name][node] for node in ("voff", "second")}
@@ -403,11 +413,13 @@ def systematic(session, times, run, devices, c_hold):
         raise measure.MeasureError(f"the stepped splitter set the hold capacitors only {spread:.3g} V apart")
     weight = (moved["shared"]["voff"] - moved["before_share"]["voff"]) / spread
 
+    # SETTLING
     def time_constant(phase):
         late = [apart[f"{phase}_{k}"]["voff"] - apart[phase]["voff"] for k in (1, 2)]
         if late[0] * late[1] <= 0 or abs(late[1]) >= abs(late[0]):
             raise measure.MeasureError(f"VOFF does not settle in the {phase} half: {late}")
         return (settling[f"{phase}_2"] - settling[f"{phase}_1"]) / math.log(late[0] / late[1])
+
     before = zero["before_share"]
     parameters = {
         "GAIN": gain,
@@ -419,8 +431,9 @@ def systematic(session, times, run, devices, c_hold):
         "VREF_MOVE": zero["strobe"]["vref"] - zero["held"]["vref"],
         "V_KICK": zero["shared"]["dvy"] - zero["before_share"]["dvy"],
     }
+
+    # RAILS
     statics = {"bit0": zero["strobe"]["dvy"] / gain}
-    hold_time = points["strobe"] - points["shared"]
     resets, swings = [], []
     for found in rails:
         swing = found["strobe"]["vy"] - found["strobe"]["vref"]

@@ -174,6 +174,82 @@ def test_load_current_takes_its_sign_from_the_drop():
         -0.4e-3 + 0.25 * 0.2e-3)
 
 
+# SYSTEMATIC TERMS
+SETTLING = {"straight_1": 10e-6, "straight_2": 20e-6, "straight": 40e-6, "crossed_1": 45e-6, "crossed_2": 50e-6,
+            "crossed": 70e-6, "before_share": 80e-6, "shared": 81e-6}
+
+
+def point(voff=0.9, second=0.9, dvy=0.0, vy=0.9, vref=0.9, gm_aux=1.3e-6):
+    return {"voff": voff, "second": second, "dvy": dvy, "vy": vy, "vref": vref, "gm_aux": gm_aux}
+
+
+def zero_trace():
+    return {"held": point(vref=0.9), "before_share": point(voff=0.9, second=0.902, dvy=0.010),
+            "shared": point(voff=0.9011, second=0.9011, dvy=0.035), "strobe": point(dvy=0.05, vref=0.9001)}
+
+
+def apart_trace(tau_straight=5e-6, tau_crossed=2.5e-6):
+    # the stepped run settles 4 mV from its end value in each half, and parts the capacitors by 2 mV more
+    found = {}
+    for phase, tau in (("straight", tau_straight), ("crossed", tau_crossed)):
+        end = 0.91
+        found[phase] = point(voff=end)
+        for k in (1, 2):
+            found[f"{phase}_{k}"] = point(voff=end + 4e-3 * math.exp(-SETTLING[f"{phase}_{k}"] / tau))
+    found["before_share"] = point(voff=0.9, second=0.904)
+    found["shared"] = point(voff=0.9022, second=0.9022)
+    return found
+
+
+def rail_trace(swing, leak_step, reset_move=0.5e-3):
+    return {"shared": point(voff=0.9), "strobe": point(voff=0.9 + leak_step, vy=0.9 + swing, vref=0.9),
+            "reset_before": point(vy=0.9 + swing, voff=0.9), "reset_after": point(vy=0.9, voff=0.9 - reset_move * swing),
+            "later": point(dvy=0.02 if swing > 0 else 0.03)}
+
+
+def terms(**changes):
+    arguments = {"zero": zero_trace(), "gain": 500.0, "apart": apart_trace(), "settling": SETTLING,
+                 "rails": [rail_trace(0.8, 1e-3), rail_trace(-0.8, -0.5e-3)], "c_hold": 1e-12, "hold_time": 7.5e-6}
+    arguments.update(changes)
+    return model.systematic_terms(**arguments)
+
+
+def test_systematic_terms_known_answer():
+    parameters, statics = terms()
+    assert parameters["TAU_STRAIGHT"] == pytest.approx(5e-6) and parameters["TAU_LOOP"] == pytest.approx(2.5e-6)
+    # the step moved VOFF 1.1 mV more across SEL with VA 2 mV further above it
+    assert parameters["W_SHARE"] == pytest.approx(0.55)
+    assert parameters["V_SHARE"] == pytest.approx(0.0011 - 0.55 * 0.002)
+    assert parameters["V_KICK"] == pytest.approx(0.025) and parameters["VREF_MOVE"] == pytest.approx(0.1e-3)
+    assert parameters["I_LEAK_UP"] == pytest.approx(1e-12 * 1e-3 / 7.5e-6)
+    assert parameters["I_LEAK_DOWN"] == pytest.approx(-1e-12 * 0.5e-3 / 7.5e-6)
+    assert parameters["K_RESET"] == pytest.approx(0.5e-3) and parameters["V_RAIL"] == pytest.approx(0.8)
+    assert statics == {"bit0": pytest.approx(1e-4), "after_high": pytest.approx(4e-5), "after_low": pytest.approx(6e-5)}
+
+
+def test_rails_in_either_order_give_the_same_terms():
+    first = terms()
+    second = terms(rails=[rail_trace(-0.8, -0.5e-3), rail_trace(0.8, 1e-3)])
+    assert first == second
+
+
+def test_rails_on_the_same_side_fail():
+    with pytest.raises(measure.MeasureError):
+        terms(rails=[rail_trace(0.8, 1e-3), rail_trace(0.7, 1e-3)])
+
+
+def test_a_half_that_does_not_settle_fails():
+    with pytest.raises(measure.MeasureError):
+        terms(apart=apart_trace(tau_straight=-5e-6))
+
+
+def test_capacitors_too_close_for_the_share_fail():
+    apart = apart_trace()
+    apart["before_share"]["second"] = 0.9022
+    with pytest.raises(measure.MeasureError):
+        terms(apart=apart)
+
+
 # AGREEMENT
 @pytest.mark.parametrize("transistors", [{"bit0": 0.1e-3, "after_high": 0.3e-3}, {"bit0": 0.3e-3, "after_high": 0.1e-3}])
 def test_agreement_is_the_largest_difference_in_either_order(transistors):
