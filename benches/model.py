@@ -13,8 +13,6 @@ import measure  # noqa: E402
 import residual  # noqa: E402
 import runenv  # noqa: E402
 
-# kit's cap_mim_m3_1 area capacitance, F per um2
-MIM_DENSITY = 2.0e-15
 LABELS = ("bit0", "after_high", "after_low")
 # input step of the DC gain runs, and of the comparison that sets the integration gain
 DC_STEP = 1e-3
@@ -109,15 +107,6 @@ def hold_capacitors(path):
         raise measure.MeasureError(f"{path}: expected one MIM capacitor on VOFF and one switched to it, "
                                    f"found {hold} and {second}")
     return hold[0], second[0][0], second[0][1]
-
-
-def hold_capacitance(path):
-    """C_hold from its drawn size: the MIM capacitor on VOFF."""
-    for words in core_lines(path):
-        if len(words) > 3 and words[1].upper() == "VOFF" and words[3].lower() == "sky130_fd_pr__cap_mim_m3_1":
-            size = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-            return float(size["w"]) * float(size["l"]) * MIM_DENSITY
-    raise measure.MeasureError(f"{path}: no MIM capacitor on VOFF")
 
 
 def core_netlist(run):
@@ -498,9 +487,9 @@ def agreement(model, transistors):
     return max(abs(model[label] - transistors[label]) for label in model)
 
 
-def model_parameters(systematic_terms, sample_terms):
-    """The model's parameters: the systematic ones and the sample's own, without the printed-only terms."""
-    merged = {**systematic_terms, **sample_terms}
+def model_parameters(fixed, own):
+    """The model's parameters: the systematic ones FIXED and the sample's OWN, without the printed-only terms."""
+    merged = {**fixed, **own}
     for name in ("GM_AUX", "BALANCE_STRAIGHT", "BALANCE_CROSSED", "GM_IN", "GM_AUX_SIDE", "C_SECOND"):
         merged.pop(name, None)
     return merged
@@ -566,7 +555,8 @@ def main():
         return 1
     transistors = residual.offsets(drawn, swapped)[0]
     sample_terms = block_terms(found, *typical.gains())
-    binary = build_model(os.path.join(run.folder, "model"), run.fast, model_parameters(typical.parameters, sample_terms))
+    binary = build_model(os.path.join(run.folder, "model"), run.fast,
+                         model_parameters(typical.parameters, sample_terms))
     model = read_offsets(binary)
 
     for name, value in sorted(typical.parameters.items()):

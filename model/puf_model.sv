@@ -6,7 +6,7 @@ module puf_model #(
     // SAMPLE TERMS, from the sample's own block benches
     parameter real V_LOAD      = 0.0,      // V at the input, load offset with the loop open, aux part removed
     parameter real V_AUX       = 0.0,      // V on VOFF, aux pair offset from the preset level
-    parameter real V_SPLITTER  = 0.0,      // V at the input, splitter's split, half the balance change from crossed to straight
+    parameter real V_SPLITTER  = 0.0,      // V at the input, half the split between the two balances
     parameter real Q_INJ       = 0.0,      // C onto C_hold as COMP falls
     parameter real C_HOLD      = 1.0e-12,  // F
     // SYSTEMATIC TERMS, from the run without mismatch

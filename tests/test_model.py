@@ -31,14 +31,9 @@ def test_hold_capacitors_are_the_mim_on_voff_and_the_one_switched_to_it():
     assert model.hold_capacitors(CORE) == ("x200", "x201", "va")
 
 
-def test_hold_capacitance_from_its_drawn_size():
-    assert model.hold_capacitance(CORE) == pytest.approx(22.4 * 22.4 * 2e-15)
-
-
 def test_schematic_core_serves_too():
     path = os.path.join(ROOT, "spice", "puf_core.sp")
     assert model.aux_devices(path) == ["xax2", "xax2x"]
-    assert model.hold_capacitance(path) == pytest.approx(1.0035e-12, rel=1e-3)
     assert model.hold_capacitors(path) == ("xch", "xca", "va")
     assert {name for name, _ in model.reset_switch(path)} == {"xrn", "xrp"}
     assert sorted(name for name, _ in model.splitter_half(path)) == ["xsp1a", "xsp1b", "xsp1c", "xsp1d"]
@@ -47,7 +42,7 @@ def test_schematic_core_serves_too():
 def test_netlist_without_core_fails(tmp_path):
     path = tmp_path / "other.sp"
     path.write_text(".subckt other a b\nR1 a b 1k\n.ends\n")
-    for reader in (model.aux_devices, model.hold_capacitance, model.hold_capacitors, model.reset_switch,
+    for reader in (model.aux_devices, model.hold_capacitors, model.reset_switch,
                    model.splitter_half):
         with pytest.raises(measure.MeasureError):
             reader(str(path))
@@ -203,7 +198,8 @@ def apart_trace(tau_straight=5e-6, tau_crossed=2.5e-6):
 
 def rail_trace(swing, leak_step, reset_move=0.5e-3):
     return {"shared": point(voff=0.9), "strobe": point(voff=0.9 + leak_step, vy=0.9 + swing, vref=0.9),
-            "reset_before": point(vy=0.9 + swing, voff=0.9), "reset_after": point(vy=0.9, voff=0.9 - reset_move * swing),
+            "reset_before": point(vy=0.9 + swing, voff=0.9),
+            "reset_after": point(vy=0.9, voff=0.9 - reset_move * swing),
             "later": point(dvy=0.02 if swing > 0 else 0.03)}
 
 
@@ -251,7 +247,8 @@ def test_capacitors_too_close_for_the_share_fail():
 
 
 # AGREEMENT
-@pytest.mark.parametrize("transistors", [{"bit0": 0.1e-3, "after_high": 0.3e-3}, {"bit0": 0.3e-3, "after_high": 0.1e-3}])
+@pytest.mark.parametrize("transistors", [{"bit0": 0.1e-3, "after_high": 0.3e-3},
+                                         {"bit0": 0.3e-3, "after_high": 0.1e-3}])
 def test_agreement_is_the_largest_difference_in_either_order(transistors):
     found = model.agreement({"bit0": 0.2e-3, "after_high": 0.2e-3}, transistors)
     assert found == pytest.approx(0.1e-3)
