@@ -442,3 +442,21 @@ boost ended, and at 90 nA the boost also ends later. The bias settled at 17.1 us
 range, against 16 us. Each boost unit now comes with a diode of matching W/L, so the lines keep their
 level during the boost, and the fast range drives the VBN line harder. Over 90 to 110 nA at tt, ss_cold
 and ff_hot the bias settles within 12.45 us in the fast range (bias bench, commit bdca0f3).
+
+The model agreed by construction
+--------------------------------
+
+V_SPLIT was the same sample's zero-input comparison less the model's other terms, so bit 0 agreed within
+6 uV in every run and the agreement said nothing. Systematic terms now come from a run without mismatch at
+the corner, and each sample's own terms from short block benches of that sample. The worst agreement is
+0.077 mV fast and 0.115 mV LP on 20 samples (model bench at tt, commit 0eec31b).
+
+The first LP bit leaves part of the load offset on VA
+-----------------------------------------------------
+
+With a 21 mV balance on VOFF, the 61 us straight half of the first LP bit leaves 7.1% of it on VA (seed 9),
+where the model's single time constant gives 2.7%, so bit 0's residual reads 0.345 mV against 0.230 mV for
+the later bits, and it is the model's largest error. The loop starts from the preset more slowly than its
+tail settles. Effective time constants taken from the run without mismatch could not be resolved in the
+fast range and were dropped. A longer straight half in the first LP bit would remove the cause, and is not
+tried yet.
