@@ -28,7 +28,10 @@ XNFR2 VNFR VGNS VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.12
 XNBR1 VBN VBN NBR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNB
 XNBR2 VBN VBN NBR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNB
 XSNBR NBR RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ range switch
-XCVBN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+* The NMOS gate lines park through 50 nA units on the reference diode. A fast park left the channel charge of their stacks
+* on the inner nodes, which fell to -0.6 V, while a slow one lets it leave through the bottom device.
+XCVBN VBN ENB PKBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XPBN PKBN VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA park unit, as XTPS
 
 * RANGE GATE LINE
 XTVBNRN VBNR RNGI VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate line only
@@ -72,7 +75,8 @@ XDNCXA VDNCX VDNCX DNCX1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.5 ad=0.1218 as=
 XDNCXB DNCX1 VDNCX DNCX2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDNCR DNCX2 RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ range switch
 XSDNCX VBNC BOOST VDNCX VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ boost switch
-XCVBNC VBNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XCVBNC VBNC ENB PKBNC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XPBNC PKBNC VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA park unit
 
 * VBP
 * the sink cascodes take their gate from VBN, not VBNC, because VBNC needs VBP first and neither line would start
@@ -93,21 +97,22 @@ XKP4 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=
 XKP5 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XKP6 KP1 VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XKC1 VBP VBNR KP1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.78 l=2 ad=1.096 as=1.096 pd=8.14 ps=8.14 $ as XKC0, six units
-XCVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XCVBP VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park, L 20 takes the 5 pF line up in microseconds so that the PMOS stacks' charge leaves through their channels
 
 * VBPC
 XDPCA VBPC VBPC DPC1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 50 nA on L 40 at gm/ID 6, VSG one source VSD above the cascode's, W 0.5 keeps its own gate load small
 XDPCB DPC1 VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit, no cascode because VBPC is 0.3 V at ss_cold
 * four more units pull VBPC down while the boost runs, because the LP cascodes' 64 um2 of gate took 22 us on one
-XKPCS VBPC BOOST KPCB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, on with the boost
-XKPCB1 KPCB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VBN unit
-XKPCB2 KPCB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKPCB3 KPCB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKPCB4 KPCB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The switch is at the units' sources, because on VBPC near VDD it could not conduct and their drains floated to 3.9 V.
+XKPCS KPCB BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, on with the boost
+XKPCB1 VBPC VBN KPCB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VBN unit
+XKPCB2 VBPC VBN KPCB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKPCB3 VBPC VBN KPCB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKPCB4 VBPC VBN KPCB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDPCX VBPC BOOST VDPCX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ boost switch
 XDPCX VDPCX VDPCX VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four times the W/L of XDPCA and XDPCB, for the four boost units
-XCVBPC VBPC ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XCVBPC VBPC ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park, as XCVBP
 
 * REPLICA TAIL
 XTRF VDD VBNC TR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ core cascode at 25 nA, holds TR one mirror VDS above VSS
@@ -117,7 +122,8 @@ XTRS TR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=8 ad=0.1827 as=0.1827 pd=1.
 XPCMA PCM1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 25 nA, a third of the VBP unit as L 40 in two sections
 XPCMB VCM VBP PCM1 VDD sky130_fd_pr__pfet_01v8 w=0.67 l=20 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 XMR VCM VCM TR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pair device at I_T/2 of a unit
-XCVCM VCM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XCVCM VCM ENB PKCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XPCM PKCM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA park unit
 
 * VBS
 * the splitter's 3.6 pF gate line is driven by a follower, whose twin sits on top of the replica
@@ -138,12 +144,23 @@ XCGS VBSGS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XSF VDD VBSGS VBS VBS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XSF0 at twice its current, same VGS, body on source in its own p-well as well
 * the follower's load is a VBN unit, so its current does not depend on TR
 XSOL VBS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA VBN unit, the follower's load
-XCVBS VBS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XCVBS VBS ENB PKBS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park
+XPBS0 PKBS VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA park unit
+
+* LEG SWITCH GATES
+* The VREF and VRST legs close a few hundred nanoseconds after EN rises, their switch gates ramped by unit currents.
+* Switched within nanoseconds, the long channels drew their inversion charge from the stacks' inner nodes, which the
+* model took to -145 V.
+XLPP LEGP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the legs within a nanosecond of EN falling
+XLPN LEGP EN LPM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+XLPS LPM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA unit on the reference diode, as XTPS
+XLNP LEGN VBPW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 25 nA unit of XDBS, valid a microsecond after EN
+XLNN LEGN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the legs with EN falling, against 25 nA
 
 * VREF
 * two equal diode stacks, each in its own well, halve the supply at every corner
 * The pfet switches are L 0.5, because at L 0.15 an open one leaks 3 nA/um at ff_hot through its floating legs into VREF.
-XSRT0 VRT0 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
+XSRT0 VRT0 LEGP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
 XRTA VRT0 VREF RT1 VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four legs of 25 nA at tt, L 80 as four sections, because one leg let leakage move VREF by 18 mV at ff_hot
 XRTB RT1 VREF RT2 VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRTC RT2 VREF RT3 VRT0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -152,9 +169,9 @@ XRBA VREF VRB0 RB1 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4
 XRBB RB1 VRB0 RB2 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRBC RB2 VRB0 RB3 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRBD RB3 VRB0 VRB0 VREF sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSRB0 VRB0 ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
+XSRB0 VRB0 LEGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch
 XSRT1 VRT1M RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, range
-XSRT2 VRT1 ENB VRT1M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
+XSRT2 VRT1 LEGP VRT1M VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
 XRTXA VRT1 VREF RTX1 VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74 $ six more legs for the fast range
 XRTXB RTX1 VREF RTX2 VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
 XRTXC RTX2 VREF RTX3 VRT1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
@@ -163,7 +180,7 @@ XRBXA VREF VRB1 RBX1 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0
 XRBXB RBX1 VRB1 RBX2 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
 XRBXC RBX2 VRB1 RBX3 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
 XRBXD RBX3 VRB1 VRB1 VREF sky130_fd_pr__pfet_01v8_lvt w=2.52 l=20 ad=0.7308 as=0.7308 pd=5.74 ps=5.74
-XSRB1 VRB1 ENI VRB1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
+XSRB1 VRB1 LEGN VRB1M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, enable
 XSRB2 VRB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ six-leg switch, range
 * equal halves to both rails hold VREF near mid-supply while the legs are off
 XCRT VREF VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF against the aux pair's gate charge
@@ -171,7 +188,7 @@ XCRB VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF against the aux pa
 
 * VY RESET LEVEL
 * VY is reset from a rail to this copy of VREF, so the charge that VY brings back never reaches the aux pair's reference.
-XSST0 VST0 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch, as XSRT0
+XSST0 VST0 LEGP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch, as XSRT0
 XRSTA VST0 VRST RST1 VST0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the four VREF legs
 XRSTB RST1 VRST RST2 VST0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRSTC RST2 VRST RST3 VST0 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -180,13 +197,13 @@ XRSBA VRST VSB0 RSB1 VRST sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0
 XRSBB RSB1 VSB0 RSB2 VRST sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRSBC RSB2 VSB0 RSB3 VRST sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRSBD RSB3 VSB0 VSB0 VRST sky130_fd_pr__pfet_01v8_lvt w=1.68 l=20 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSSB0 VSB0 ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch, as XSRB0
+XSSB0 VSB0 LEGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-leg switch, as XSRB0
 * A fast reset lasts one cycle and brings up to 130 fC from VY, so the fast range adds a short leg pair with little gate area.
 XSST1 VST1M RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ range switch, 6 uA at ff_hot
-XSST2 VST1 ENB VST1M VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ enable switch
+XSST2 VST1 LEGP VST1M VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ enable switch
 XRSTX VST1 VRST VRST VST1 sky130_fd_pr__pfet_01v8_lvt w=2.52 l=4 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 0.5 uA at ss_cold and 2.8 uA at tt on 10 um2 of gate
 XRSBX VRST VSB1 VSB1 VRST sky130_fd_pr__pfet_01v8_lvt w=2.52 l=4 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ equal to the upper leg
-XSSB1 VSB1 ENI VSB1M VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ enable switch
+XSSB1 VSB1 LEGN VSB1M VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ enable switch
 XSSB2 VSB1M RNGI VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ range switch
 XCST VRST VDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
 XCSB VRST VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, equal halves to both rails
