@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work, and a second reading of the revised
 plan added one case (DR11). The first cut was then read as netlists and waveforms, with an independent
-residual search on seeds that CI does not use, and its revision was read once more (DR12 to DR28). The plan
-was changed for every finding. The last column names the bench or run that covers the fix.
+residual search on seeds that CI does not use, and its revision was read once more (DR12 to DR28). The drawn
+core was read in the same way, with held-out seeds and reference currents (DR29 to DR34, DR39, DR40), and
+the plan for the whole macro once more (DR35 to DR38). The plan was changed for every finding. The last
+column names the bench or run that covers the fix, and a row whose fix is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +201,96 @@ was changed for every finding. The last column names the bench or run that cover
        0's start once and each rail's prefix once, and each search starts from the drawn threshold
        difference.
      - the CI log's wall and CPU time, in the README
+   * - DR29
+     - The model agreed by construction, because V_SPLIT was the same sample's zero-input comparison less
+       the model's other terms. Held at its mean, bit 0 would miss by up to 0.31 mV fast and 0.95 mV LP.
+     - high
+     - Systematic parameters come from a run of the same netlist without mismatch at the corner, which
+       the corner's samples share, and each sample's own terms from its block benches. model_agreement
+       reads 0.077 mV fast and 0.115 mV LP on 20 samples, and at most 0.022 mV on seeds 21 to 23, which
+       were run only after the model was fixed.
+     - model (model_agreement), held-out seeds 21 to 23 (doc/model.rst)
+   * - DR30
+     - With the aux pair swapped, the loop bench's operating point landed at a rail in 3 of 6 runs and no
+       margin was measured, so the fault was not caught.
+     - high
+     - The loop bench drives VOFF through 50 kOhm, searches the drive at which no current flows and
+       measures the loop there with the drive taken out. The swapped pair reads -95.3 to -112.2 deg in
+       all 6 runs, and without the fault the margins agree with the closed-loop figures within 0.008 deg,
+       so no difference needs explaining.
+     - loop (loop_phase_margin), fault aux_swapped
+   * - DR31
+     - TAIL floated down to -0.28 V between reads, and X1 and X2 rose up to 134 mV above VDD at EN's
+       fall.
+     - medium
+     - A switch in puf_bias holds TAIL at VSS while EN is low and for about 1 us after it rises, and the
+       VBP and VBPC park switches are slower. TAIL stays within 12 mV of VSS between reads and X1 and X2
+       within 37 mV of VDD. The bias lines now park through unit currents and
+       the VREF and VRST legs close on ramped gates, but inner nodes of the bias stacks and the core's
+       COMPDB still leave the rails by more than 100 mV at EN's edges after three recorded attempts
+       (pending, with the figures).
+     - read (parked_tail_between_reads, parked_tail_below_vss, parked_x_above_vdd), park (parked_node_above_vdd,
+       parked_node_below_vss, every net of the macro over 2 us after each EN edge)
+   * - DR32
+     - The systematic residual was most of the worst figure: +0.22 mV fast and +0.12 mV LP at tt and up to
+       +0.47 mV at ff_hot.
+     - medium
+     - Without mismatch the schematic's residual is near zero, and the extracted shift is parasitic
+       coupling. The core's channels now carry matched pairs side by side between VSS tracks and its trunks
+       as a mirrored block, which took 0.10 to 0.15 mV out. What is left comes from the hold gate's
+       control lines and from control-to-control coupling that moves their edges, and is removed in the
+       core's redraw (not built yet, listed as pending).
+     - residual_offset with its mean and spread per corner (make check, doc/results.rst), make coupling
+       (doc/residual_budget.rst)
+   * - DR33
+     - The core's matched groups were not drawn matched, and routing took 36% of its area.
+     - medium
+     - Not built yet. The core is redrawn in common centroid with dummies, mirror-image routing and a
+       shielded VOFF in the next step of the layout, and is listed as pending.
+     - planned: a layout report of the matched capacitances, residual_offset on the redrawn core
+   * - DR34
+     - ``make read`` failed in a fresh clone, and the README said that a seed gives another key in
+       ``make key``.
+     - medium
+     - Every make target builds what it uses, checks SEED, RANGE and FAST while the Makefile is read and
+       prints the real error. Seeds 1 and 3 give the same key in both benches, and the README says so.
+     - tests/test_make_targets.py, fresh-clone ``make read SEED=3 RANGE=fast``
+   * - DR35
+     - The revised model would still miss without an operating-point term for the load's X1-X2 balance.
+     - high
+     - Each sample's operating-point terms (OP0, OP1) come from the loop's balance with the tail in
+       the splitter and in a pair set equal, referred to the input through r. The charge share is
+       systematic, from the run without mismatch.
+     - model (model_agreement), both ranges, bit 0 and the later bits
+   * - DR36
+     - The planned additions would overrun the CI budget.
+     - high
+     - Each addition is timed in CI on an idle machine. The model's block benches, the read bench's edge
+       steps and the IBIAS cases are in the last run's time (README). The drawn blocks' reads and the mask
+       read are not built yet.
+     - the CI log's wall and CPU time
+   * - DR37
+     - A drawn 16-pair array cannot replace the schematic cell puf_pair, and extraction renumbers devices.
+     - medium
+     - Not built yet. An array cell puf_pairs in schematic and layout, and benches that find each pair's
+       devices by their nodes, come with the drawn array.
+     - planned: LVS of puf_pairs, the benches on the extracted array
+   * - DR38
+     - A mask read as planned breaks a read-time row, and its delta window is too narrow.
+     - medium
+     - Not built yet. The mask mode follows the drawn macro, with a plain pass first.
+     - planned: read_time_fast and bit_time_lp with MODE high, the mask rows
+   * - DR39
+     - The command benches ran libngspice with no compatibility mode, so a seed drew another chip than in
+       the deck benches.
+     - low
+     - Every ngspice the project starts reads the same spinit lines (ngbehavior=hsa, ng_nomodcheck), and a
+       library session fails unless ngspice reports the hsa mode. Each command bench prints the mode.
+     - tests/test_ngshared.py, the mode line in each command bench's log
+   * - DR40
+     - At 90 nA, ss_cold, fast range, the bias settled at 17.07 us against the 16 us of bias_ready_fast.
+     - medium
+     - Each boost unit now has a diode of matching W/L, so the lines keep their level while the boost
+       charges them, and the fast range drives the VBN line harder. Over 90 to 110 nA at tt, ss_cold and
+       ff_hot the bias settles within 12.45 us fast and 30.18 us LP.
+     - bias_ready_fast_ibias and bias_ready_lp_ibias in signoff/crossings.toml

@@ -460,3 +460,26 @@ the later bits, and it is the model's largest error. The loop starts from the pr
 tail settles. Effective time constants taken from the run without mismatch could not be resolved in the
 fast range and were dropped. A longer straight half in the first LP bit would remove the cause, and is not
 tried yet.
+
+Inner nodes of parked stacks outside the rails
+----------------------------------------------
+
+Bias gate lines parked within nanoseconds left their stacks' channel charge on isolated inner nodes, down
+to -0.6 V in the nfet stacks and above VDD in the pfet stacks, and the VREF and VRST leg switches, closing
+within nanoseconds, took the long channels' inversion charge from the legs' inner nodes (-145 V in the
+model at ff_hot). The nfet lines now park through 50 nA units, so their charge drains through the bottom
+device, and the leg switches close on ramped gates. The pfet stacks' inner nodes (DPC1 up to +610 mV) and
+the legs' nodes at EN's rise are still outside the rails (park bench, commit 320e30c), and are pending.
+
+A boost switch that could not conduct
+-------------------------------------
+
+The nfet switch that joins four VBN units to VBPC during the boost sat between VBPC, near VDD, and the
+units' drains, so it could not conduct and the units' drains floated to 3.9 V while EN was low. The switch
+now sits at the units' sources.
+
+COMPDB above VDD at EN's rise
+-----------------------------
+
+9 fF of EN routing beside COMPDB in the core's layout lifts it 150 to 180 mV above VDD at each EN rise
+(park bench, commit 320e30c). It is left to the core's redraw.
