@@ -67,8 +67,9 @@ unless a single corner is named.
 
 puf_core passes DRC in KLayout and Magic and LVS in signoff/puf_core.toml (161 devices, 97.7 x 318.2 um,
 31091 um2 with the tap strips), and its layout fault (a missing via 3 array on the MIM plates) is caught by
-LVS. The hold-phase fault (the inner hold pfet on COMP) is caught by the hold switch resistance row. The
-aux-swap fault is not caught on the extracted core and is listed as pending.
+LVS. The hold-phase fault (the inner hold pfet on COMP) is caught by the hold switch resistance row, the
+missing hold dummy by the hold-gate charge row, and the swapped aux pair by the loop phase margin in all 6
+runs.
 
 The sequencer is simulated in d_cosim, which draws no current, so the supply currents above leave out its
 own current. Its flow's power report gives 2.85 uA at 1 MHz and 0.094 uA at 32.768 kHz (typical Liberty, default activity), which the datasheet adds.
@@ -126,9 +127,10 @@ This builds the sequencer's library and the core's layout, extracts it, reads tw
 | supply current | average VDD plus IBIAS current over the first read, in uA, without the sequencer, which runs in d_cosim |
 | read errors | a missing DONE, an unresolved bit, EN high after DONE, or a second read that differs |
 
-RANGE is fast or lp. A seed names one mismatch sample only within one bench, because every bench draws its
-own netlist in its own order. The same seed gives another key in `make key` (the per-pair bench) than here.
-Runs go to build/read_key/, build/local/ and build/signoff/.
+RANGE is fast or lp. Every ngspice run of the project starts in the same compatibility mode (hsa), which
+decides the mismatch draw of a seed. Seeds 1 and 3 gave the same key here and in `make key` (0xF21E at
+commit 98914a0 and 0x2A97 at commit 603ddb0, fast range). A seed names one sample only for the netlists
+that it was drawn on, so a change of any cell can change its key. Runs go to build/read_key/, build/local/ and build/signoff/.
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -140,12 +142,14 @@ Other design runs, outside CI:
 |---|---|
 | `make key SEED=1 FAST=1` | the per-pair key bench at tt and its flips against typical |
 | `make budget` | the measured residual budget (doc/residual_budget.rst) |
+| `make coupling` | the residual without mismatch with groups of extracted capacitors left out (doc/residual_budget.rst) |
 | `make crossings` | each block's shortest bench at the crossings outside CI (doc/crossings.rst) |
 | `make window` | the VY window and tail headroom at 1.62 V, -40 C and 85 C, one labelled row a case |
 | `make layout`, `make extract` | build/gds/puf_core.gds and build/extracted/puf_core.spice |
 | `python3 flow/run_flow.py` | the sequencer's stock flow on sky130hd, into build/flow/ |
 | `python3 benches/seq_bench.py`, `python3 benches/seq_reset.py` | the sequencer's bench and reset test in Icarus |
 | `python3 benches/model.py --corner tt --seed 1 --fast 1` | the model against the transistors' residual for one sample |
+| `python3 design/model_sigmas.py --fast FOLDER --lp FOLDER --run "..."` | the block-term sigmas that model_stats draws from, out of the model bench's 20-sample runs (benches/model_sigmas.toml) |
 
 `.ci/run` installs what is missing, runs `make check` with an empty HOME and prints its wall and CPU time.
 
