@@ -169,6 +169,16 @@ the instability is an estimate too.
 
 .. include:: results.rst
    :start-after: .. part statistics
+   :end-before: .. part residual
+
+Residual offset by corner
+-------------------------
+
+The residual offset row takes the worst of bit 0 and bit 1 after each rail of every sample. Its mean and
+standard deviation over the samples at each corner and range show how much of it is systematic.
+
+.. include:: results.rst
+   :start-after: .. part residual
    :end-before: .. part area
 
 Area

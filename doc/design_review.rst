@@ -207,8 +207,8 @@ column names the bench or run that covers the fix, and a row whose fix is not bu
      - high
      - Systematic parameters come from a run of the same netlist without mismatch at the corner, which
        the corner's samples share, and each sample's own terms from its block benches. model_agreement
-       reads 0.077 mV fast and 0.115 mV LP on 20 samples, and at most 0.022 mV on seeds 21 to 23, which
-       were run only after the model was fixed.
+       reads at most 0.050 mV on 20 samples in each range (CI run of commit 65d9a5a), and at most
+       0.022 mV on seeds 21 to 23, which were run only after the model was fixed (commit 0eec31b).
      - model (model_agreement), held-out seeds 21 to 23 (doc/model.rst)
    * - DR30
      - With the aux pair swapped, the loop bench's operating point landed at a rail in 3 of 6 runs and no
@@ -224,8 +224,8 @@ column names the bench or run that covers the fix, and a row whose fix is not bu
        fall.
      - medium
      - A switch in puf_bias holds TAIL at VSS while EN is low and for about 1 us after it rises, and the
-       VBP and VBPC park switches are slower. TAIL stays within 12 mV of VSS between reads and X1 and X2
-       within 37 mV of VDD. The bias lines now park through unit currents and
+       VBP and VBPC park switches are slower. TAIL stays within 10.6 mV of VSS between reads and X1 and X2
+       within 29.9 mV of VDD (CI run of commit 65d9a5a). The bias lines now park through unit currents and
        the VREF and VRST legs close on ramped gates, but inner nodes of the bias stacks and the core's
        COMPDB still leave the rails by more than 100 mV at EN's edges after three recorded attempts
        (pending, with the figures).
@@ -292,5 +292,5 @@ column names the bench or run that covers the fix, and a row whose fix is not bu
      - medium
      - Each boost unit now has a diode of matching W/L, so the lines keep their level while the boost
        charges them, and the fast range drives the VBN line harder. Over 90 to 110 nA at tt, ss_cold and
-       ff_hot the bias settles within 12.45 us fast and 30.18 us LP.
+       ff_hot the bias settles within 14.22 us fast and 31.06 us LP (CI run of commit 65d9a5a).
      - bias_ready_fast_ibias and bias_ready_lp_ibias in signoff/crossings.toml

@@ -37,45 +37,65 @@ into VOFF. VY is reset to VRST, a copy of VREF, so the reset never disturbs the 
 Results
 -------
 
-Every figure below comes from one run, the CI run of commit 30fe202 (`bash .ci/run` in a clean
-clone). puf_core is simulated from its extracted layout (Magic, capacitance only) in every bench, the other
-blocks from their schematics with junction areas. The worst value is taken over tt, ss_cold and ff_hot
-unless a single corner is named.
+Every figure below comes from one run, the CI run of commit 65d9a5a (`bash .ci/run` in a clean clone).
+puf_core is simulated from its extracted layout (Magic, capacitance only) in every bench, the other blocks
+from their schematics with junction areas. The worst value is taken over tt, ss_cold and ff_hot unless a
+single corner is named. doc/results.rst holds every row of that run, and doc/datasheet.rst the datasheet.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| residual offset, every bit measured | within +-1 mV | -0.093 to +0.471 mV over 120 samples, worst +0.471 mV | ff_hot LP, sample 6 | met, extracted core |
-| residual offset at ff, 85 C, 1.62 V (own row) | within +-1 mV | -0.055 to +0.387 mV over 10 samples | fast, sample 3 | met, extracted core |
+| residual offset, every bit measured | within +-1 mV | -0.095 to +0.432 mV over 120 samples, worst +0.432 mV | ff_hot LP, sample 10 | met, extracted core |
+| residual offset at ff, 85 C, 1.62 V (own row) | within +-1 mV | +0.062 to +0.334 mV over 10 samples | LP, sample 4 | met, extracted core |
 | key flips against typical | at most 0.05 | 0 in every sample (320 bits at each corner and range) | ss_cold and ff_hot | met, extracted core |
-| loop phase margin | at least 50 deg | 80.4 deg | ff_hot fast | met, extracted core |
-| bias settling, fast | at most 20 us, 16 us before the first reset ends | 15.3 us | ss_cold | met |
-| bias settling, LP | at most 100 us, 61 us before the first reset ends | 26.25 us | tt | met |
+| loop phase margin | at least 50 deg | 80.1 deg | ff_hot fast | met, extracted core |
+| bias settling, fast | at most 20 us, 16 us before the first reset ends | 12.5 us | ss_cold | met |
+| bias settling, LP | at most 100 us, 61 us before the first reset ends | 28.2 us | tt | met |
+| bias ready at IBIAS 90 and 110 nA (own rows) | 16 us fast, 61 us LP | 14.22 us fast, 31.06 us LP | ss_cold and tt at 90 nA | met |
 | read time, fast | at most 500 us | 379.0 us | tt | met |
 | bit time, LP | at most 300 us | 274.7 us | tt | met |
-| supply current, fast | at most 20 uA | 5.78 uA | tt | met |
+| supply current, fast | at most 20 uA | 5.89 uA | tt | met |
 | supply current, LP | at most 2 uA | 0.95 uA | tt | met |
 | read errors, typical with mismatch, planted key | 0 | 0 in 3 samples, both ranges | tt | met |
 | read errors, every corner, planted key | 0 | 0 | every corner, both ranges | met |
-| hold drift over a comparison (own row) | at most 1 mV | 0.69 mV | ff_hot LP | met |
+| TAIL between reads (own row) | at least -100 mV | -10.6 mV | ss_cold LP | met |
+| TAIL below VSS, X1 and X2 above VDD at EN's edges (own rows) | at most 100 mV | 10.6 mV and 29.9 mV | ss_cold | met |
+| every node above VDD at EN's edges (own row) | at most 100 mV | 667.9 mV | ss_cold LP | missed, pending |
+| every node below VSS at EN's edges (own row) | at most 100 mV | 37.7 V (a floating node of the model) | ff_hot LP | missed, pending |
+| hold drift over a comparison (own row) | at most 1 mV | 0.68 mV | ff_hot LP | met |
 | hold switch resistance (own row) | at most 100 kOhm | 35.5 kOhm | ss_cold LP | met |
-| selected pair's share of the tail (own row) | at least 99% | 99.92% | tt LP, sample 12 | met |
-| ones fraction (stretch) | 0.45 to 0.55 | 0.497 | tt, 20 samples | met |
-| model agreement | at most 0.3 mV | 0.098 mV, 40 samples | tt LP, sample 12 | met, model against the extracted core |
-| native instability (stretch) | below 1% | 1.04% (estimate from .noise) | tt fast | missed, stretch |
+| selected pair's share of the tail (own row) | at least 99% | 99.93% | tt LP, sample 20 | met |
+| ones fraction (stretch) | 0.45 to 0.55 | 0.516 | tt, 20 samples | met |
+| model agreement | at most 0.3 mV | 0.050 mV, 40 samples | tt LP, sample 20 | met, model against the extracted core |
+| native instability (stretch) | below 1% | 0.997% (estimate from .noise) | tt fast | met, stretch |
 | sequencer bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | 0, 0, 0, setup 97.3 ns, hold 0.19 ns | slow and fast Liberty | met |
-| hold-gate charge on C_hold (own row) | within +-0.5 fC | -0.338 fC | tt LP | met, model bench |
+| hold-gate charge on C_hold (own row) | within +-0.5 fC | -0.374 fC | tt LP | met, model bench |
 
-puf_core passes DRC in KLayout and Magic and LVS in signoff/puf_core.toml (161 devices, 97.7 x 318.2 um,
-31091 um2 with the tap strips), and its layout fault (a missing via 3 array on the MIM plates) is caught by
-LVS. The hold-phase fault (the inner hold pfet on COMP) is caught by the hold switch resistance row, the
-missing hold dummy by the hold-gate charge row, and the swapped aux pair by the loop phase margin in all 6
-runs.
+The residual's mean and spread over the 20 samples of each corner and range, from the same run:
+
+| corner | LP mean | LP standard deviation | LP worst | fast mean | fast standard deviation | fast worst |
+|---|---|---|---|---|---|---|
+| tt | +0.111 mV | 0.104 mV | +0.306 mV | +0.097 mV | 0.057 mV | +0.202 mV |
+| ss_cold | +0.047 mV | 0.080 mV | +0.180 mV | +0.060 mV | 0.089 mV | +0.215 mV |
+| ff_hot | +0.237 mV | 0.091 mV | +0.432 mV | +0.169 mV | 0.062 mV | +0.280 mV |
+| ff, 85 C, 1.62 V (5 samples) | +0.173 mV | 0.095 mV | +0.334 mV | +0.161 mV | 0.080 mV | +0.243 mV |
+
+The mean stays within +-0.15 mV at tt and ss_cold but not at ff_hot or at ff, 85 C, 1.62 V, and the worst
+stays within +-0.35 mV everywhere but ff_hot LP. The rest is layout coupling of the hold gate's control
+lines (doc/residual_budget.rst), which the core's redraw is to remove, and it is listed as pending.
+
+The verdicts of that run are puf16 SIGNOFF OPEN (only the two node rows above, both pending, failed),
+puf_core SIGNOFF PASS and crossings SIGNOFF PASS. puf_core passes DRC in KLayout and Magic and LVS (161
+devices, 97.2 x 335.8 um, 32638 um2 with the tap strips), and its layout fault (a missing via 3 array on the
+MIM plates) is caught by LVS. The hold-phase fault (the inner hold pfet on COMP) is caught by the hold switch
+resistance row, the missing hold dummy by the hold-gate charge row, and the swapped aux pair by the loop
+phase margin in all 6 runs.
 
 The sequencer is simulated in d_cosim, which draws no current, so the supply currents above leave out its
-own current. Its flow's power report gives 2.85 uA at 1 MHz and 0.094 uA at 32.768 kHz (typical Liberty, default activity), which the datasheet adds.
+own current. Its flow's power report gives 2.85 uA at 1 MHz and 0.094 uA at 32.768 kHz (typical Liberty,
+default activity), which the datasheet adds.
 
-The CI run took 57.3 minutes on 8 cores and 432.7 CPU-minutes, against 30 minutes and 200 CPU-minutes, so
-the CI budget is missed and listed as pending (ci_budget).
+The CI run took 24.0 minutes on 8 idle cores and 174.5 CPU-minutes (1442 s wall, 10059 s user and 411 s
+system CPU), against 30 minutes and 200 CPU-minutes.
 
 Blocks
 ------
@@ -161,9 +181,12 @@ present it holds:
 
 | key | reason |
 |---|---|
-| puf16:faults:aux_swapped | the loop bench finds no margin in 3 of 6 runs with the aux pair swapped, so no catch |
-| ci_budget | CI takes 57.3 minutes and 432.7 CPU-minutes, against 30 minutes and 200 CPU-minutes, after three recorded attempts |
-| handover_kick | VY still moves by 32 to 37 mV just after SEL in the fast range with the pair at its balance |
+| puf16:spec:parked_node_above_vdd | inner nodes of the bias's pfet stacks (DPC1 up to +668 mV) and the core's COMPDB leave VDD by more than 100 mV at EN's edges, after three recorded attempts |
+| puf16:spec:parked_node_below_vss | the VREF and VRST legs' inner nodes at EN's rise and DPC1 during the boost fall below VSS, after three recorded attempts |
+| systematic_residual | the residual's mean at ff_hot is above the aim of +-0.15 mV; the hold gate's control coupling is left to the core's redraw |
+| handover_kick | VY still moves by 38 mV just after SEL in the fast range with the pair at its balance |
+| puf_core_matched_layout | the core is not yet drawn in common centroid with mirror-image routing |
+| puf_pairs, puf_latch_layout, puf_bias_layout | the pair array, the latch and the bias are not drawn yet, so their locked limit files are included in no configuration |
 
 Design notes
 ------------
