@@ -5,16 +5,9 @@ import math
 import os
 import sys
 
-# EDGE WINDOWS
-# The deck steps at 2.5 ns from 20 ns before each EN edge to 320 ns after it.
-EDGE_BEFORE = 10e-9
-EDGE_RESOLVED = 300e-9
-EDGE_AFTER = 2e-6
-MAX_EDGE_STEP = 5e-9
-
-
-class TableError(Exception):
-    pass
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+# the park deck steps around each EN edge as the read deck does
+from read_figures import EDGE_AFTER, EDGE_BEFORE, EDGE_RESOLVED, MAX_EDGE_STEP, TableError, supply  # noqa: E402
 
 
 def norm(name):
@@ -157,14 +150,10 @@ def main(argv=None):
 
     if args.table is None:
         return fail("no table given (and SIGNOFF_DIR is not set)")
-    vdd = args.vdd
-    if vdd is None and os.environ.get("SIGNOFF_VDD"):
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            return fail("SIGNOFF_VDD=%r is not a number" % os.environ["SIGNOFF_VDD"])
-    if vdd is None or not vdd > 0:
-        return fail("give --vdd (a positive supply in V)")
+    try:
+        vdd = supply(args.vdd)
+    except TableError as exc:
+        return fail(str(exc))
     try:
         t, nodes = read_table(args.table)
         figs = excursions(t, nodes, vdd, args.edges)

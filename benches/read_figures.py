@@ -33,6 +33,19 @@ def norm(name):
     return n
 
 
+def supply(given):
+    """VDD in V from the option GIVEN, else from $SIGNOFF_VDD."""
+    vdd = given
+    if vdd is None and os.environ.get("SIGNOFF_VDD"):
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise TableError("SIGNOFF_VDD=%r is not a number" % os.environ["SIGNOFF_VDD"]) from None
+    if vdd is None or not vdd > 0:
+        raise TableError("give --vdd (a positive supply in V)")
+    return vdd
+
+
 # TABLE COLUMNS
 # isupply is the current drawn from VDD plus IBIAS, in A, positive when drawn.
 LOGIC = ["time", "start", "done", "en"] + ["sel%d" % k for k in range(NBITS)] + ["bit", "isupply"]
@@ -397,14 +410,10 @@ def main(argv=None):
 
     if args.table is None:
         return fail("no table given (and SIGNOFF_DIR is not set)")
-    vdd = args.vdd
-    if vdd is None and os.environ.get("SIGNOFF_VDD"):
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            return fail("SIGNOFF_VDD=%r is not a number" % os.environ["SIGNOFF_VDD"])
-    if vdd is None or not vdd > 0:
-        return fail("give --vdd (a positive supply in V)")
+    try:
+        vdd = supply(args.vdd)
+    except TableError as exc:
+        return fail(str(exc))
     range_name = args.range
     fast_range = os.environ.get("SIGNOFF_FAST_RANGE")
     if range_name is None and fast_range is not None:
