@@ -253,7 +253,7 @@ column names the bench or run that covers the fix, and a row whose fix is not bu
        ``make key``.
      - medium
      - Every make target builds what it uses, checks SEED, RANGE and FAST while the Makefile is read and
-       prints the real error. Seeds 1 and 3 give the same key in both benches, and the README says so.
+       prints the real error. Seeds 1 and 3 give the same key in both benches, as the README states with the runs.
      - tests/test_make_targets.py, fresh-clone ``make read SEED=3 RANGE=fast``
    * - DR35
      - The revised model would still miss without an operating-point term for the load's X1-X2 balance.

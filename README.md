@@ -148,9 +148,10 @@ This builds the sequencer's library and the core's layout, extracts it, reads tw
 | read errors | a missing DONE, an unresolved bit, EN high after DONE, or a second read that differs |
 
 RANGE is fast or lp. Every ngspice run of the project starts in the same compatibility mode (hsa), which
-decides the mismatch draw of a seed. Seeds 1 and 3 gave the same key here and in `make key` (0xF21E at
-commit 98914a0 and 0x2A97 at commit 603ddb0, fast range). A seed names one sample only for the netlists
-that it was drawn on, so a change of any cell can change its key. Runs go to build/read_key/, build/local/ and build/signoff/.
+decides the mismatch draw of a seed. A seed gives the same key here and in `make key`: seed 1 read 0xDE6D in
+both at commit 15e482e (fast range), and seed 3 read 0x2A97 in both at commit 603ddb0. A seed names one
+sample only for the netlists that it was drawn on, so a change of any cell can change its key (seed 1 read
+0xF21E before the bias gained its park devices, at commit 98914a0). Runs go to build/read_key/, build/local/ and build/signoff/.
 
 Run the tests and the whole sign-off, as CI does:
 
