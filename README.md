@@ -102,7 +102,7 @@ Blocks
 
 | block | file | contents |
 |---|---|---|
-| puf_bias | spice/puf_bias.sp | mirrors from IBIAS, tail sink, VCM and VBS replicas, VREF and VRST stacks with a timed start-up boost, range units, EN power-down |
+| puf_bias | spice/puf_bias.sp | mirrors from IBIAS, tail sink, VCM and VBS replicas, VREF and VRST stacks with a timed start-up boost, range units, EN power-down with TAIL parked at VSS |
 | puf_pair | spice/puf_pair.sp | one minimum nfet_01v8 pair with pfet drain switches to X1 and X2 |
 | puf_core | spice/puf_core.sp, layout/puf_core.py | isolated and chopped splitter, folded-cascode load, aux pair, T hold gate, C_hold and the second hold capacitor, VY reset, parking |
 | puf_latch | spice/puf_latch.sp | matched followers on VY and VOFF, StrongARM, NAND SR latch cleared by EN, BIT buffer |
