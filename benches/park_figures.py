@@ -7,14 +7,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 # the park deck steps around each EN edge as the read deck does
-from read_figures import EDGE_AFTER, EDGE_BEFORE, EDGE_RESOLVED, MAX_EDGE_STEP, TableError, supply  # noqa: E402
-
-
-def norm(name):
-    n = name.strip().lower()
-    if n.startswith("v(") and n.endswith(")"):
-        n = n[2:-1]
-    return n
+from read_figures import (EDGE_AFTER, EDGE_BEFORE, EDGE_RESOLVED, MAX_EDGE_STEP, TableError, norm,  # noqa: E402
+                          supply)
 
 
 def is_node(name):

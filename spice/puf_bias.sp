@@ -54,7 +54,7 @@ XT9 TAIL VBNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=
 * TAIL PARK
 * TAIL is held at VSS while EN is low and for about a microsecond after EN rises. SPLIT closes the splitter's
 * sources onto TAIL with EN, and their channels, cut off by the parked VBS, hold up to -0.4 V until VBS is back.
-XPKT TAIL TPK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.5 kOhm closed, 9 pA open at ff_hot with TAIL at 0.3 V
+XPKT TAIL TPK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 0.5 kOhm closed, 15 pA open at ff_hot with TAIL at 0.3 V, 0.03% of the LP tail
 XTPP TPK EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the park within a nanosecond of EN falling
 XTPN TPK EN TPM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
 XTPS TPM VBNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA unit on the reference diode, as XTDN1
