@@ -475,8 +475,8 @@ A boost switch that could not conduct
 -------------------------------------
 
 The nfet switch that joins four VBN units to VBPC during the boost sat between VBPC, near VDD, and the
-units' drains, so it could not conduct and the units' drains floated to 3.9 V while EN was low. The switch
-now sits at the units' sources.
+units' drains, so it could not conduct and the units' drains floated to 3.9 V while EN was low (park bench at ff_hot, fast range, commit bfa1f94). The
+switch now sits at the units' sources.
 
 COMPDB above VDD at EN's rise
 -----------------------------
