@@ -49,7 +49,7 @@ Pins
      - 1.62 to 1.98 V
    * - IBIAS
      - in
-     - 100 nA reference sunk by the macro (90 to 110 nA)
+     - 100 nA reference sunk by the macro (90 to 110 nA), flowing before START as given under Timing
    * - CLK
      - in
      - 1 MHz in the fast range, 32.768 kHz in the LP range
@@ -72,10 +72,11 @@ Pins
      - out
      - read in progress
 
-The bias is on only while BUSY is high, so the macro draws leakage alone between reads. A START during a
-read is ignored. RST_N returns every control to its idle level, with EN, SEL, COMP and STROBE low. Inside
-the macro, puf_seq drives EN and RNG (bias and range units), SEL[15:0] (one-hot pair select), SPLIT,
-CHOP, YRST (VY reset), COMP (hold gate closed) and STROBE (latch), and BIT returns from the latch.
+The bias is on only while BUSY is high, so between reads the macro draws leakage alone from VDD and sinks
+only IBIAS. A START during a read is ignored. RST_N returns every control to its idle level, with EN,
+SEL, COMP and STROBE low. Inside the macro, puf_seq drives EN and RNG (bias and range units), SEL[15:0]
+(one-hot pair select), SPLIT, CHOP, YRST (VY reset), COMP (hold gate closed) and STROBE (latch), and BIT
+returns from the latch.
 
 Timing
 ------
@@ -120,6 +121,13 @@ A fast read therefore takes 49 + 15 x 22 = 379 cycles (379 us). In the LP range 
 cycles (275 us) and each later bit 8 cycles (244 us), so a whole LP read takes 129 cycles (3.94 ms). All
 counts are parameters of puf_seq. The results table below gives the measured read and bit times.
 
+IBIAS must flow at all times, or start early enough before START for the IBIAS pin to reach its operating
+voltage. The pin sits on a diode stack, and 100 nA charges 1 pF there at only 0.1 V/us, so a pin that is
+still charging when EN rises adds that time to the bias settling. The bias settling and bias ready rows
+are measured with EN rising 5 us after the supply and IBIAS start, and with 0.5 pF on the IBIAS source
+(bias testbench). A reference that is gated by START, or that reaches the pin over a long line or a pad,
+needs a longer lead than that.
+
 Results
 -------
 
@@ -139,6 +147,7 @@ The source column says what was simulated:
 
 The worst value is the one nearest its limit, or furthest outside it. Stretch rows are printed and gate
 nothing. A row that is pending stands in the project's pending list with the reason shown.
+The bias settling and bias ready rows hold for the IBIAS start given under Timing.
 
 .. include:: results.rst
    :start-after: .. part results

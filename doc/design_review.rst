@@ -294,3 +294,8 @@ column names the bench or run that covers the fix, and a row whose fix is not bu
        charges them, and the fast range drives the VBN line harder. Over 90 to 110 nA at tt, ss_cold and
        ff_hot the bias settles within 14.22 us fast and 31.06 us LP (CI run of commit 65d9a5a).
      - bias_ready_fast_ibias and bias_ready_lp_ibias in signoff/crossings.toml
+   * - DR41
+     - The documents gave the bias settling figures without the state of IBIAS at START.
+     - low
+     - The datasheet and README require IBIAS to flow before START and give the bias bench's start-up.
+     - documents only, no circuit change

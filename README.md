@@ -70,6 +70,10 @@ single corner is named. doc/results.rst holds every row of that run, and doc/dat
 | sequencer bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | 0, 0, 0, setup 97.3 ns, hold 0.19 ns | slow and fast Liberty | met |
 | hold-gate charge on C_hold (own row) | within +-0.5 fC | -0.374 fC | tt LP | met, model bench |
 
+The bias rows are measured from EN's rise in the bias bench, 5 us after the supply and IBIAS start, with
+0.5 pF on the IBIAS source. IBIAS must therefore flow at all times, or start early enough before START
+for its pin to reach its operating voltage (puf16 datasheet, Timing).
+
 The residual's mean and spread over the 20 samples of each corner and range, from the same run:
 
 | corner | LP mean | LP standard deviation | LP worst | fast mean | fast standard deviation | fast worst |
