@@ -147,6 +147,7 @@ The source column says what was simulated:
 
 The worst value is the one nearest its limit, or furthest outside it. Stretch rows are printed and gate
 nothing. A row that is pending stands in the project's pending list with the reason shown.
+
 The bias settling and bias ready rows hold for the IBIAS start given under Timing.
 
 .. include:: results.rst

@@ -71,8 +71,8 @@ single corner is named. doc/results.rst holds every row of that run, and doc/dat
 | hold-gate charge on C_hold (own row) | within +-0.5 fC | -0.374 fC | tt LP | met, model bench |
 
 The bias rows are measured from EN's rise in the bias bench, 5 us after the supply and IBIAS start, with
-0.5 pF on the IBIAS source. IBIAS must therefore flow at all times, or start early enough before START
-for its pin to reach its operating voltage (puf16 datasheet, Timing).
+0.5 pF on the IBIAS source. They hold only if IBIAS flows at all times, or starts early enough before
+START for its pin to reach its operating voltage (puf16 datasheet, Timing).
 
 The residual's mean and spread over the 20 samples of each corner and range, from the same run:
 
